@@ -1,0 +1,72 @@
+WACOD whole circuit: start-up search, then rejection and gain
+.include $ROOT/circuit/lumped/balun.sp
+.include $ROOT/circuit/lumped/coil.sp
+.include $ROOT/circuit/wacod_core.sp
+.include $ROOT/circuit/wacod_top.sp
+
+* SUPPLY AND DRIVE
+* -3 dBm available from 50 ohm: 0.447 V peak open circuit
+vdd vdd 0 {vdd}
+vsrc src 0 sin(0 0.4472 {fin} 0 0 0)
+rsrc src in 50
+xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p
+
+* COILS AND LOAD
+xtank vdd tank wacod_coil l=0.12n f0=23e9
+xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
+xload vdd bc wacod_coil l=0.6n f0=23e9
+rload out 0 50
+
+* CALIBRATION CLOCK AND RESET
+* rising edges at 5 ns + k*20 ns; reset is released at 34 ns, so edges 45 to 145 ns decide bits 5 to 0
+vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clksrc clk 50
+vrst rstsrc 0 pwl(0 0 34n 0 34.1n {vdd})
+rrst rstsrc rst_n 50
+
+xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
+
+.control
+set num_threads=1
+tran 1p 160n 0
+
+* FIGURES FROM THE DECK
+meas tran done_time when v(done)={vdd/2} rise=1
+meas tran supply_avg avg i(vdd) from=156n to=160n
+meas tran tank_peak max v(tank) from=150n to=160n
+meas tran bc_peak max v(bc) from=150n to=160n
+meas tran b5 find v(c5) at=158n
+meas tran b4 find v(c4) at=158n
+meas tran b3 find v(c3) at=158n
+meas tran b2 find v(c2) at=158n
+meas tran b1 find v(c1) at=158n
+meas tran b0 find v(c0) at=158n
+let half = vdd/2
+let code = 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
+let clocks = floor((done_time - 5n)/20n) - floor((34n - 5n)/20n)
+let supply_ma = -1000*supply_avg
+let collector_peak_v = max(tank_peak, bc_peak)
+echo "code = $&code"
+echo "clocks = $&clocks"
+echo "supply_ma = $&supply_ma"
+echo "collector_peak_v = $&collector_peak_v"
+
+* OUTPUT WINDOWS FOR THE POST SCRIPT
+* linearize steps at the 1 ps of tran: 26-30 ns (reset, mid-scale) and 156-160 ns (after done)
+linearize v(out)
+let tmid = time[26000,29999]
+let vmid = v(out)[26000,29999]
+let tcal = time[156000,159999]
+let vcal = v(out)[156000,159999]
+setplot new
+let time_mid = tran2.tmid
+let out_mid = tran2.vmid
+setscale time_mid
+wrdata out_mid.txt out_mid
+setplot new
+let time_cal = tran2.tcal
+let out_cal = tran2.vcal
+setscale time_cal
+wrdata out_cal.txt out_cal
+.endc
+.end

@@ -1,0 +1,144 @@
+* LOGIC GATES
+.subckt wacod_comparator_inv a y vdd vss wn=0.5u wp=1u
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+.ends
+
+.subckt wacod_comparator_nand a b y vdd vss wn=1u wp=1u
+xmna y a n1 vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+xmnb n1 b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34e-6} ad={wn*0.34e-6} ps={2*wn+0.68e-6} pd={2*wn+0.68e-6}
+xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+xmpb y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34e-6} ad={wp*0.34e-6} ps={2*wp+0.68e-6} pd={2*wp+0.68e-6}
+.ends
+
+.subckt wacod_comparator_nand3 a b c y vdd vss
+xmna y a n1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmnb n1 b n2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmnc n2 c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xmpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+.ends
+
+.subckt wacod_comparator_nor a b y vdd vss
+xmna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmpa n1 a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpb y b n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends
+
+* Non-inverting RC delay between two inverters
+.subckt wacod_comparator_delay a y vdd vss l=4u c=3.6u
+xi1 a n1 vdd vss wacod_comparator_inv
+xr n1 n2 vss rhigh w=0.5u l={l}
+xc n2 vss cap_cmim w={c} l={c}
+xi2 n2 y vdd vss wacod_comparator_inv
+.ends
+
+* PREAMPLIFIERS WITH OUTPUT OFFSET STORAGE
+.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azxb azl azlb rst x2p x2n lp ln
+xmb pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u        ; 10 uA at gm/ID near 15, low Vsg leaves the tails headroom
+xmt1 s1 pbias vdd vdd sg13_lv_pmos w=144u l=0.5u ng=12 as=30.96p ad=27.36p ps=173.2u pd=148.6u ; 12x, 120 uA, set by input noise
+xmt2 s2 pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u        ; 5x, 50 uA
+
+xsip inp sel g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; about 0.3 kohm beside the detector's 1.6 kohm
+xsin inn sel g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xszp vcm azv g1p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xszn vcm azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
+* NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
+xm1p a1n g1p s1 s1 sg13_lv_pmos w=130u l=0.26u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u   ; 60 uA a side at gm/ID near 21
+xm1n a1p g1n s1 s1 sg13_lv_pmos w=130u l=0.26u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u
+xr1p a1p vss vss rppd w=1u l=41u        ; 10.8 kohm, output common mode near 0.6 V
+xr1n a1n vss vss rppd w=1u l=41u
+xs1 a1p rst a1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; clears the last decision before auto-zero
+xc1p a1p x2p cap_cmim w=14.1u l=14.1u   ; 0.3 pF, four times the input of stage 2
+xc1n a1n x2n cap_cmim w=14.1u l=14.1u
+xk2p x2p azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xk2n x2n azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xd2p x2p azxb x2p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dummy, half width
+xd2n x2n azxb x2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xm2p a2n x2p s2 s2 sg13_lv_pmos w=30u l=0.26u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u        ; 25 uA a side at gm/ID near 18
+xm2n a2p x2n s2 s2 sg13_lv_pmos w=30u l=0.26u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
+xn2p x2p a2p cap_cmim w=3.2u l=3.2u     ; 15 fF cancels the gate-drain overlap of the opposite device
+xn2n x2n a2n cap_cmim w=3.2u l=3.2u
+xr2p a2p vss vss rppd w=0.5u l=49u      ; 26 kohm, output common mode near 0.6 V
+xr2n a2n vss vss rppd w=0.5u l=49u
+xs2 a2p rst a2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc2p a2p lp cap_cmim w=8.2u l=8.2u      ; 0.1 pF, four times the latch input
+xc2n a2n ln cap_cmim w=8.2u l=8.2u
+xklp lp azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xkln ln azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdlp lp azlb lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xdln ln azlb ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsl lp rst ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends
+
+* STRONGARM LATCH
+* Fires while lckb is low. sab falls when lp is above ln, sbb when ln is above lp.
+.subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb
+xmt t lckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xma1 xa lp t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 2.5 um2 a side for 2 mV, two devices average the length mismatch
+xma2 xa lp t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmb1 xb ln t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmb2 xb ln t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xmxa oa ob xa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmxb ob oa xb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmna oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnb ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmra oa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrb ob lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrxa xa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrxb xb lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xia oa sab vdd vss wacod_comparator_inv
+xib ob sbb vdd vss wacod_comparator_inv
+.ends
+
+.subckt wacod_comparator vdd vss inp inn vcm pbias clk comp valid
+xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb rst x2p x2n lp ln wacod_comparator_preamp
+xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch
+
+* SR LATCH
+xsq sbb qb q vdd vss wacod_comparator_nand
+xsqb sab q qb vdd vss wacod_comparator_nand
+xoc1 q compb vdd vss wacod_comparator_inv
+xoc2 compb comp vdd vss wacod_comparator_inv
+
+* VALID
+* Held from the decision until clk falls. Two extra inverters give comp its setup time.
+xvz sab sbb vb z vdd vss wacod_comparator_nand3
+xvb ck z vb vdd vss wacod_comparator_nand
+xov1 vb vd1 vdd vss wacod_comparator_inv
+xov2 vd1 vd2 vdd vss wacod_comparator_inv
+xov3 vd2 valid vdd vss wacod_comparator_inv
+
+* CLOCK
+xck1 clk clkb vdd vss wacod_comparator_inv
+xck2 clkb ck vdd vss wacod_comparator_inv wn=1u wp=2u
+
+* PHASES
+xd0 vb d0 vdd vss wacod_comparator_inv
+xe1 d0 e1 vdd vss wacod_comparator_delay
+xe2 e1 e2 vdd vss wacod_comparator_delay
+xe3 e2 e3 vdd vss wacod_comparator_delay
+xl1 d0 l1 vdd vss wacod_comparator_delay l=12u c=8u        ; end of the clearing pulse
+xl2 d0 l2 vdd vss wacod_comparator_delay l=10u c=9u        ; clamps close once the preamps have settled
+
+xsel1 d0 e3 sel0 vdd vss wacod_comparator_nor
+xsel2 sel0 selb vdd vss wacod_comparator_inv wn=1u wp=2u
+xsel3 selb sel vdd vss wacod_comparator_inv wn=1u wp=2u
+xazv1 e1 e2 azvb vdd vss wacod_comparator_nand
+xazv2 azvb azv vdd vss wacod_comparator_inv
+xrst1 l1 l1b vdd vss wacod_comparator_inv
+xrst2 e2 l1b rstb vdd vss wacod_comparator_nand
+xrst3 rstb rst vdd vss wacod_comparator_inv
+xazx1 d0 l2 azxb vdd vss wacod_comparator_nand
+xazx2 azxb azx vdd vss wacod_comparator_inv
+xazl1 e1 l2 azlb vdd vss wacod_comparator_nand
+xazl2 azlb azl vdd vss wacod_comparator_inv
+
+xlk1 e1 e1b vdd vss wacod_comparator_inv
+xlk2 ck e1b lckb vdd vss wacod_comparator_nand wn=2u wp=2u
+.ends

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import os
+import pathlib
+import subprocess
+
+import numpy as np
+
+from whole_post import PostError, read_wrdata
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SOURCE_VOLTS = 0.4472            # -3 dBm available from 50 ohm, open-circuit peak
+WINDOW_NS = 4.0                  # read over the last 4 ns of each run
+PROBES = {
+    "out": "v(out)",
+    "sense": "v(xcore.sense)",
+    "det": "v(xcore.det_p)-v(xcore.det_n)",
+    "lo": "v(xcore.xdet.g_p)-v(xcore.xdet.g_n)",
+    "comp": "v(comp)",
+    "valid": "v(valid)",
+}
+
+
+class RunError(Exception):
+    pass
+
+
+def environment():
+    """Corner, supply, seed and the files that signoff hands a command bench."""
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise RunError(f"not run by signoff: {', '.join(missing)} unset")
+    return {name: os.environ[name] for name in needed}
+
+
+def code_sources(code, vdd):
+    if not 0 <= code <= 63:
+        raise RunError(f"code {code} lies outside 0..63")
+    lines = []
+    for bit in range(6):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"vc{bit} c{bit}src 0 {level}")
+        lines.append(f"rc{bit} c{bit}src c{bit} 50")
+    return "\n".join(lines)
+
+
+def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_deg=2.0,
+              clocked=False, probes=("out", "sense", "det", "lo"), start_ns=None):
+    """A plain deck of wacod_core with the bench's balun, coils and load at a fixed code."""
+    if clocked:
+        clock = f"vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)"
+    else:
+        clock = "vclk clksrc 0 0"
+    saves = []
+    for probe in probes:
+        saves.append(f"wrdata {name}_{probe}.txt {PROBES[probe]}")
+    start = stop_ns - WINDOW_NS if start_ns is None else start_ns
+    return f"""{name}
+.include {header}
+.include {netlist}
+.include {ROOT}/circuit/lumped/balun.sp
+.include {ROOT}/circuit/lumped/coil.sp
+.include {ROOT}/circuit/wacod_core.sp
+vdd vdd 0 {vdd}
+vsrc src 0 sin(0 {SOURCE_VOLTS} {fin} 0 0 0)
+rsrc src in 50
+xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p amp_db={amp_db} phase_deg={phase_deg}
+xtank vdd tank wacod_coil l=0.12n f0=23e9
+xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
+xload vdd bc wacod_coil l=0.6n f0=23e9
+rload out 0 50
+{clock}
+rclk clksrc clk 50
+{code_sources(code, vdd)}
+xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_core
+.control
+set num_threads=1
+tran 1p {stop_ns}n {start}n
+{chr(10).join(saves)}
+.endc
+.end
+"""
+
+
+def run(deck_text, name, folder, probes):
+    folder = pathlib.Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0 or "\nError" in text or "Simulation interrupted" in text:
+        raise RunError(f"ngspice failed on {deck}; see {log}")
+    waves = {}
+    for probe in probes:
+        try:
+            time, value = read_wrdata(folder / f"{name}_{probe}.txt")
+        except PostError as error:
+            raise RunError(str(error)) from None
+        waves[probe] = (np.asarray(time), np.asarray(value))
+    return waves
+
+
+def run_many(jobs, folder, workers=2):
+    """Run (name, deck, probes) jobs, a few at a time, one ngspice thread each."""
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {name: pool.submit(run, deck, name, folder, probes) for name, deck, probes in jobs}
+        return {name: future.result() for name, future in futures.items()}

@@ -1,0 +1,79 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import numpy as np
+
+import core_runs
+import search
+import spectrum
+
+SEARCH_CODES = (24, 36, 48, 60)
+SEARCH_STOP_NS = 12.0
+DISTANCE = 4
+DECISION_EDGES_NS = (25.0, 45.0, 65.0)   # the first edge, at 5 ns, comes before any auto-zero
+CLOCKED_STOP_NS = 70.0
+READ_AFTER_EDGE_NS = 2.0
+
+
+def best_code_from_output(waves, fin):
+    codes, residuals = [], []
+    for code in SEARCH_CODES:
+        time, value = waves[f"search_{code}"]["out"]
+        codes.append(code)
+        residuals.append(spectrum.harmonics(time, value, fin, [1], min_periods=8)[0])
+    return search.best_code(codes, residuals)
+
+
+def decisions(time, comp, vdd):
+    """comp read 2 ns after each rising clock edge, when valid has risen and the SR latch holds."""
+    levels = np.interp([edge + READ_AFTER_EDGE_NS for edge in DECISION_EDGES_NS], time * 1e9, comp)
+    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
+        raise core_runs.RunError(f"comp sits between the rails at a decision: {levels}")
+    return [bool(level > vdd / 2) for level in levels]
+
+
+def main():
+    env = core_runs.environment()
+    fin = float(os.environ.get("SIGNOFF_FIN", "11.5e9"))
+    vdd = float(env["SIGNOFF_VDD"])
+    header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
+
+    # BEST CODE FROM OUTPUT PHASORS
+    jobs = []
+    for code in SEARCH_CODES:
+        name = f"search_{code}"
+        jobs.append((name, core_runs.core_deck(name, code, fin, vdd, header, netlist, SEARCH_STOP_NS, probes=("out",)), ("out",)))
+    best = best_code_from_output(core_runs.run_many(jobs, folder), fin)
+    low, high = best.code - DISTANCE, best.code + DISTANCE
+    print(f"best_code = {best.code}")
+    if low < 0 or high > 63:
+        raise core_runs.RunError(f"best code {best.code} leaves no room for {DISTANCE} steps either side in 0..63")
+
+    # CLOCKED DECISIONS
+    # below the best code the residual must read high (raise the code), above it low
+    jobs = []
+    for code in (low, high):
+        name = f"clocked_{code}"
+        deck = core_runs.core_deck(name, code, fin, vdd, header, netlist, CLOCKED_STOP_NS, clocked=True,
+                                   probes=("comp", "det"), start_ns=0.0)
+        jobs.append((name, deck, ("comp", "det")))
+    waves = core_runs.run_many(jobs, folder)
+    wrong, margins = 0, []
+    for code, wanted in ((low, True), (high, False)):
+        time, comp = waves[f"clocked_{code}"]["comp"]
+        wrong += sum(decision != wanted for decision in decisions(time, comp, vdd))
+        time, det = waves[f"clocked_{code}"]["det"]
+        settled = det[time > (DECISION_EDGES_NS[0] - 5.0) * 1e-9]
+        margins.append(1e3 * float(np.mean(settled)) * (1 if wanted else -1))
+    print(f"wrong_decisions = {wrong}")
+    print(f"margin_mv = {min(margins):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (core_runs.RunError, ValueError) as error:
+        print(f"sign_bench: {error}", file=sys.stderr)
+        sys.exit(1)
