@@ -18,46 +18,46 @@ xload vdd bc wacod_coil l=0.6n f0=23e9
 rload out 0 50
 
 * CALIBRATION CLOCK AND RESET
-* rising edges at 5 ns + k*20 ns; reset is released at 34 ns, so edges 45 to 145 ns decide bits 5 to 0
+* rising edges at 5 ns + k*20 ns; reset is released at 14 ns, so edges 25 to 125 ns decide bits 5 to 0
 vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clksrc clk 50
-vrst rstsrc 0 pwl(0 0 34n 0 34.1n {vdd})
+vrst rstsrc 0 pwl(0 0 14n 0 14.1n {vdd})
 rrst rstsrc rst_n 50
 
 xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
 
 .control
 set num_threads=1
-tran 1p 160n 0
+tran 1p 140n 0
 
 * FIGURES FROM THE DECK
 meas tran done_time when v(done)={vdd/2} rise=1
-meas tran supply_avg avg i(vdd) from=156n to=160n
-meas tran tank_peak max v(tank) from=150n to=160n
-meas tran bc_peak max v(bc) from=150n to=160n
-meas tran b5 find v(c5) at=158n
-meas tran b4 find v(c4) at=158n
-meas tran b3 find v(c3) at=158n
-meas tran b2 find v(c2) at=158n
-meas tran b1 find v(c1) at=158n
-meas tran b0 find v(c0) at=158n
+meas tran supply_avg avg i(vdd) from=136n to=140n
+meas tran tank_peak max v(tank) from=130n to=140n
+meas tran bc_peak max v(bc) from=130n to=140n
+meas tran bit5 find v(c5) at=138n
+meas tran bit4 find v(c4) at=138n
+meas tran bit3 find v(c3) at=138n
+meas tran bit2 find v(c2) at=138n
+meas tran bit1 find v(c1) at=138n
+meas tran bit0 find v(c0) at=138n
 let half = vdd/2
-let code = 32*(b5 gt half) + 16*(b4 gt half) + 8*(b3 gt half) + 4*(b2 gt half) + 2*(b1 gt half) + (b0 gt half)
-let clocks = floor((done_time - 5n)/20n) - floor((34n - 5n)/20n)
+let trim = 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+let clocks = floor((done_time - 5n)/20n) - floor((14n - 5n)/20n)
 let supply_ma = -1000*supply_avg
 let collector_peak_v = max(tank_peak, bc_peak)
-echo "code = $&code"
+echo "code = $&trim"
 echo "clocks = $&clocks"
 echo "supply_ma = $&supply_ma"
 echo "collector_peak_v = $&collector_peak_v"
 
 * OUTPUT WINDOWS FOR THE POST SCRIPT
-* linearize steps at the 1 ps of tran: 26-30 ns (reset, mid-scale) and 156-160 ns (after done)
+* linearize steps at the 1 ps of tran: 10-14 ns (reset, mid-scale) and 136-140 ns (after done)
 linearize v(out)
-let tmid = time[26000,29999]
-let vmid = v(out)[26000,29999]
-let tcal = time[156000,159999]
-let vcal = v(out)[156000,159999]
+let tmid = time[10000,13999]
+let vmid = v(out)[10000,13999]
+let tcal = time[136000,139999]
+let vcal = v(out)[136000,139999]
 setplot new
 let time_mid = tran2.tmid
 let out_mid = tran2.vmid

@@ -36,15 +36,14 @@ xi2 n2 y vdd vss wacod_comparator_inv
 .ends
 
 * PREAMPLIFIERS WITH OUTPUT OFFSET STORAGE
-.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azxb azl azlb rst x2p x2n lp ln
+.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln
 xmb pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u        ; 10 uA at gm/ID near 15, low Vsg leaves the tails headroom
 xmt1 s1 pbias vdd vdd sg13_lv_pmos w=144u l=0.5u ng=12 as=30.96p ad=27.36p ps=173.2u pd=148.6u ; 12x, 120 uA, set by input noise
 xmt2 s2 pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u        ; 5x, 50 uA
 
 xsip inp sel g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; about 0.3 kohm beside the detector's 1.6 kohm
 xsin inn sel g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xszp vcm azv g1p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xszn vcm azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsz g1p azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
 
 * The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
 * NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
@@ -52,7 +51,6 @@ xm1p a1n g1p s1 s1 sg13_lv_pmos w=130u l=0.26u ng=26 as=26.2p ad=24.7p ps=150.5u
 xm1n a1p g1n s1 s1 sg13_lv_pmos w=130u l=0.26u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u
 xr1p a1p vss vss rppd w=1u l=41u        ; 10.8 kohm, output common mode near 0.6 V
 xr1n a1n vss vss rppd w=1u l=41u
-xs1 a1p rst a1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; clears the last decision before auto-zero
 xc1p a1p x2p cap_cmim w=14.1u l=14.1u   ; 0.3 pF, four times the input of stage 2
 xc1n a1n x2n cap_cmim w=14.1u l=14.1u
 xk2p x2p azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -66,14 +64,12 @@ xn2p x2p a2p cap_cmim w=3.2u l=3.2u     ; 15 fF cancels the gate-drain overlap o
 xn2n x2n a2n cap_cmim w=3.2u l=3.2u
 xr2p a2p vss vss rppd w=0.5u l=49u      ; 26 kohm, output common mode near 0.6 V
 xr2n a2n vss vss rppd w=0.5u l=49u
-xs2 a2p rst a2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xc2p a2p lp cap_cmim w=8.2u l=8.2u      ; 0.1 pF, four times the latch input
 xc2n a2n ln cap_cmim w=8.2u l=8.2u
 xklp lp azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkln ln azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdlp lp azlb lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdln ln azlb ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xsl lp rst ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 .ends
 
 * STRONGARM LATCH
@@ -97,7 +93,7 @@ xib ob sbb vdd vss wacod_comparator_inv
 .ends
 
 .subckt wacod_comparator vdd vss inp inn vcm pbias clk comp valid
-xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb rst x2p x2n lp ln wacod_comparator_preamp
+xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln wacod_comparator_preamp
 xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch
 
 * SR LATCH
@@ -123,20 +119,15 @@ xd0 vb d0 vdd vss wacod_comparator_inv
 xe1 d0 e1 vdd vss wacod_comparator_delay
 xe2 e1 e2 vdd vss wacod_comparator_delay
 xe3 e2 e3 vdd vss wacod_comparator_delay
-xl1 d0 l1 vdd vss wacod_comparator_delay l=12u c=8u        ; end of the clearing pulse
-xl2 d0 l2 vdd vss wacod_comparator_delay l=10u c=9u        ; clamps close once the preamps have settled
 
 xsel1 d0 e3 sel0 vdd vss wacod_comparator_nor
 xsel2 sel0 selb vdd vss wacod_comparator_inv wn=1u wp=2u
 xsel3 selb sel vdd vss wacod_comparator_inv wn=1u wp=2u
-xazv1 e1 e2 azvb vdd vss wacod_comparator_nand
+xazv1 e2 e3 azvb vdd vss wacod_comparator_nand
 xazv2 azvb azv vdd vss wacod_comparator_inv
-xrst1 l1 l1b vdd vss wacod_comparator_inv
-xrst2 e2 l1b rstb vdd vss wacod_comparator_nand
-xrst3 rstb rst vdd vss wacod_comparator_inv
-xazx1 d0 l2 azxb vdd vss wacod_comparator_nand
+xazx1 d0 e2 azxb vdd vss wacod_comparator_nand
 xazx2 azxb azx vdd vss wacod_comparator_inv
-xazl1 e1 l2 azlb vdd vss wacod_comparator_nand
+xazl1 e1 e2 azlb vdd vss wacod_comparator_nand
 xazl2 azlb azl vdd vss wacod_comparator_inv
 
 xlk1 e1 e1b vdd vss wacod_comparator_inv

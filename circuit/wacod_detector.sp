@@ -8,8 +8,10 @@
 xqlr idet idet ler vss npn13G2 Nx=1
 xrlr ler vss vss rppd w=0.5u l=20.6u
 xcbl idet vss cap_cmim w=20u l=20u
-xrlb1 idet lb1 vss rhigh w=0.5u l=3.7u
-xrlb2 idet lb2 vss rhigh w=0.5u l=3.7u
+* 650 ohm with the 45 fF coupling gives about 25 deg of lead at 11.5 GHz, which
+* takes back the limiter's own lag so that the ring follows the residual's amplitude axis
+xrlb1 idet lb1 vss rppd w=1u l=2.2u
+xrlb2 idet lb2 vss rppd w=1u l=2.2u
 
 * LIMITER
 * 45 fF from the balun: the base's own capacitance makes a light divider, and 0.1 V
