@@ -31,9 +31,8 @@ vazx azx 0 0
 vazxb azxb 0 {vdd}
 vazl azl 0 0
 vazlb azlb 0 {vdd}
-vrst rst 0 0
 vlckb lckb 0 {vdd}
-xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb rst x2p x2n lp ln wacod_comparator_preamp
+xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln wacod_comparator_preamp
 xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch
 
 * The storage nodes float in the amplify phase. These resistors give them their auto-zero level

@@ -14,7 +14,7 @@ rsrc src in 50
 xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p
 
 * COILS AND LOAD
-xtank vdd tank wacod_coil l=0.12n f0=23e9
+xtank vdd tank wacod_coil l=0.3n f0=23e9
 xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
 xload vdd bc wacod_coil l=0.6n f0=23e9
 rload out 0 50

@@ -4,16 +4,16 @@ WACOD start-up: 10 us supply ramp with no drive, then -3 dBm on
 .include $ROOT/circuit/wacod_core.sp
 
 * SUPPLY RAMP AND DRIVE
-* the drive starts 0.5 us after the ramp has ended
+* the drive starts 0.5 us after the ramp has ended, at mid-band
 vdd vdd 0 pwl(0 0 10u {vdd})
-vsrc src 0 sin(0 0.4472 {fin} 10.5u 0 0)
+vsrc src 0 sin(0 0.4472 11.5e9 10.5u 0 0)
 rsrc src in 50
-xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p
+xbalun in rf_p rf_n 0 wacod_balun f0=11.5e9 ccouple=1p
 
 * COILS AND LOAD
 * the tank coil is fed through a 0 V source to read the pair's current
 vpair vdd vtank 0
-xtank vtank tank wacod_coil l=0.12n f0=23e9
+xtank vtank tank wacod_coil l=0.3n f0=23e9
 xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
 xload vdd bc wacod_coil l=0.6n f0=23e9
 rload out 0 50
@@ -45,7 +45,7 @@ echo "pair_ma = $&pair_ma"
 meas tran ref_final find v(xcore.xbias.nr) at=10.49u
 let error = abs(v(xcore.xbias.nr) - ref_final) - 0.05*ref_final
 let outside = (time ge 10u) * (time le 10.49u) * (error gt 0) * (time - 10u)
-let settle_ns = 1e9*vecmax(outside)
+let settle_ns = abs(1e9*vecmax(outside))
 echo "settle_ns = $&settle_ns"
 .endc
 .end

@@ -12,7 +12,7 @@ rsrc src in 50
 xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p
 
 * COILS AND LOAD
-xtank vdd tank wacod_coil l=0.12n f0=23e9
+xtank vdd tank wacod_coil l=0.3n f0=23e9
 xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
 xload vdd bc wacod_coil l=0.6n f0=23e9
 rload out 0 50
@@ -41,8 +41,8 @@ meas tran bit3 find v(c3) at=138n
 meas tran bit2 find v(c2) at=138n
 meas tran bit1 find v(c1) at=138n
 meas tran bit0 find v(c0) at=138n
-let half = vdd/2
-let trim = 32*(bit5 gt half) + 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+* the bridges drive exactly 0 or the supply, so 0.5 V splits them at every corner
+let trim = 32*(bit5 gt 0.5) + 16*(bit4 gt 0.5) + 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
 let clocks = floor((done_time - 5n)/20n) - floor((14n - 5n)/20n)
 let supply_ma = -1000*supply_avg
 let collector_peak_v = max(tank_peak, bc_peak)

@@ -38,34 +38,34 @@ xi2 n2 y vdd vss wacod_comparator_inv
 * PREAMPLIFIERS WITH OUTPUT OFFSET STORAGE
 .subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln
 xmb pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u        ; 10 uA at gm/ID near 15, low Vsg leaves the tails headroom
-xmt1 s1 pbias vdd vdd sg13_lv_pmos w=144u l=0.5u ng=12 as=30.96p ad=27.36p ps=173.2u pd=148.6u ; 12x, 120 uA, set by input noise
-xmt2 s2 pbias vdd vdd sg13_lv_pmos w=60u l=0.5u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u        ; 5x, 50 uA
+xmt1 s1 pbias vdd vdd sg13_lv_pmos w=156u l=0.5u ng=13 as=31.44p ad=31.44p ps=173.2u pd=173.2u ; 13x, 130 uA, set by input noise
+xmt2 s2 pbias vdd vdd sg13_lv_pmos w=72u l=0.5u ng=6 as=17.28p ad=13.68p ps=98.88u pd=74.28u     ; 6x, 60 uA
 
-xsip inp sel g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u    ; about 0.3 kohm beside the detector's 1.6 kohm
-xsin inn sel g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; about 0.2 kohm, its noise adds to the detector's 1.6 kohm
+xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xsz g1p azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
 
 * The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
 * NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
-xm1p a1n g1p s1 s1 sg13_lv_pmos w=130u l=0.26u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u   ; 60 uA a side at gm/ID near 21
-xm1n a1p g1n s1 s1 sg13_lv_pmos w=130u l=0.26u ng=26 as=26.2p ad=24.7p ps=150.5u pd=139.9u
-xr1p a1p vss vss rppd w=1u l=41u        ; 10.8 kohm, output common mode near 0.6 V
-xr1n a1n vss vss rppd w=1u l=41u
-xc1p a1p x2p cap_cmim w=14.1u l=14.1u   ; 0.3 pF, four times the input of stage 2
-xc1n a1n x2n cap_cmim w=14.1u l=14.1u
+xm1p a1n g1p s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u   ; 65 uA a side at gm/ID near 22
+xm1n a1p g1n s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u
+xr1p a1p vss vss rppd w=1u l=38u        ; 10 kohm, output common mode near 0.65 V
+xr1n a1n vss vss rppd w=1u l=38u
+xc1p a1p x2p cap_cmim w=17.3u l=17.3u   ; 0.45 pF, four times the input of stage 2
+xc1n a1n x2n cap_cmim w=17.3u l=17.3u
 xk2p x2p azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xk2n x2n azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xd2p x2p azxb x2p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dummy, half width
 xd2n x2n azxb x2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xm2p a2n x2p s2 s2 sg13_lv_pmos w=30u l=0.26u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u        ; 25 uA a side at gm/ID near 18
-xm2n a2p x2n s2 s2 sg13_lv_pmos w=30u l=0.26u ng=6 as=7.2p ad=5.7p ps=42.88u pd=32.28u
-xn2p x2p a2p cap_cmim w=3.2u l=3.2u     ; 15 fF cancels the gate-drain overlap of the opposite device
-xn2n x2n a2n cap_cmim w=3.2u l=3.2u
-xr2p a2p vss vss rppd w=0.5u l=49u      ; 26 kohm, output common mode near 0.6 V
-xr2n a2n vss vss rppd w=0.5u l=49u
-xc2p a2p lp cap_cmim w=8.2u l=8.2u      ; 0.1 pF, four times the latch input
-xc2n a2n ln cap_cmim w=8.2u l=8.2u
+xm2p a2n x2p s2 s2 sg13_lv_pmos w=40u l=0.26u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u         ; 30 uA a side at gm/ID near 19
+xm2n a2p x2n s2 s2 sg13_lv_pmos w=40u l=0.26u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+xn2p x2p a2p cap_cmim w=3.65u l=3.65u   ; 20 fF cancels the gate-drain overlap of the opposite device
+xn2n x2n a2n cap_cmim w=3.65u l=3.65u
+xr2p a2p vss vss rppd w=0.5u l=41.5u    ; 22 kohm, output common mode near 0.65 V
+xr2n a2n vss vss rppd w=0.5u l=41.5u
+xc2p a2p lp cap_cmim w=11u l=11u        ; 0.18 pF, four times the latch input
+xc2n a2n ln cap_cmim w=11u l=11u
 xklp lp azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xkln ln azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xdlp lp azlb lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -76,14 +76,14 @@ xdln ln azlb ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 * Fires while lckb is low. sab falls when lp is above ln, sbb when ln is above lp.
 .subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb
 xmt t lckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xma1 xa lp t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u   ; 2.5 um2 a side for 2 mV, two devices average the length mismatch
-xma2 xa lp t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmb1 xb ln t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmb2 xb ln t vdd sg13_lv_pmos w=2.5u l=0.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xmxa oa ob xa vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmxb ob oa xb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmna oa ob vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmnb ob oa vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xma1 xa lp t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 4 um2 a side for 1.6 mV, two devices average the length mismatch
+xma2 xa lp t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb1 xb ln t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmb2 xb ln t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmxa oa ob xa vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; its threshold mismatch comes in behind an integration gain near 2
+xmxb ob oa xb vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmna oa ob vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnb ob oa vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmra oa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrb ob lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrxa xa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

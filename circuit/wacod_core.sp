@@ -3,7 +3,7 @@
 
 xbias vdd vss rf_p rf_n b1 b2 vbuf idac idet pbias vcm wacod_bias
 xdac vdd vss idac c5 c4 c3 c2 c1 c0 b1 b2 wacod_dac
-xpair tank b1 b2 sense vss wacod_pair
+xpair vdd tank b1 b2 sense vss wacod_pair
 xdet vdd vss rf_p rf_n sense det_p det_n vcm idet wacod_detector
 xcomp vdd vss det_p det_n vcm pbias clk comp valid wacod_comparator
 xbuf tank bc out vbuf vss wacod_buffer

@@ -66,7 +66,7 @@ vdd vdd 0 {vdd}
 vsrc src 0 sin(0 {SOURCE_VOLTS} {fin} 0 0 0)
 rsrc src in 50
 xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p amp_db={amp_db} phase_deg={phase_deg}
-xtank vdd tank wacod_coil l=0.12n f0=23e9
+xtank vdd tank wacod_coil l=0.3n f0=23e9
 xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
 xload vdd bc wacod_coil l=0.6n f0=23e9
 rload out 0 50

@@ -1,0 +1,44 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and fix. Figures are from schematic
+transistor runs at tt unless said otherwise.
+
+## DAC code moved nothing
+- Failed: the core's fundamental and detector output were the same to four digits at codes 32, 40, 44 and 48.
+- Cause: the DAC's reference diode was drawn on an inner node, not on the `idac` port that the bias cell feeds, so every unit source had zero gate voltage.
+- Fix: the diode and the unit gates sit on `idac`. The code then moved the detector output by 0.09 mV a step.
+
+## Reference start-up left on
+- Failed: the beta multiplier gave 19 uA instead of 10 uA, and the start-up inverter's output sat at 0.41 V.
+- Cause: the inverter's long PMOS pull-up was too strong against its minimum NMOS, so the start-up device kept injecting current.
+- Fix: pull-up L from 8 um to 20 um, pull-down W from 1 um to 4 um, then rref trimmed to 8.3 kohm (rppd 1u x 32u) for 10.2 uA.
+
+## Detector gain below 0.1 mV a step
+- Failed: 0.089 mV a step at tt with Rs of 10 ohm.
+- Cause: a DAC step moves about 16 uA of residual fundamental, so 10 ohm gives only 0.16 mV at the sense node, and the ring passes 2/pi of it.
+- Fix: Rs raised to about 15 ohm (rsil 4u x 8u). Conversion gain fell by about 1 dB.
+
+## Search ended six steps below the best code
+- Failed: the first whole run at tt ended at code 40, where the best code from the output phasors is 44 to 46. Rejection was 57.4 dB, but calibration gained only 5.4 dB over mid-scale, under the 6 dB row.
+- Cause: the limiter's 500 ohm loads and the ring's gates lag the drive by about 28 deg against the residual's amplitude axis, so the 2 deg quadrature residual, which no code removes, leaks into the decision.
+- Fix: the limiter bases are biased through 650 ohm instead of 10 kohm, which with the 45 fF coupling capacitors gives about 25 deg of lead. The phase error fell to 6.9 deg and the gain rose to 0.128 mV a step.
+
+## Reset from time zero not seen by the search logic
+- Failed: under d_cosim the SAR's code stayed unknown until the first clock edge while rst_n was low from time zero.
+- Cause: the co-simulation sets every input before any Verilog process waits, so a level at time zero makes no edge.
+- Fix: the co-simulation shell delays rst_n by 1 ps, which turns the level into an edge. The synthesised RTL is unchanged.
+
+## Second transient kills the search logic
+- Failed: a second `tran` in one ngspice run left the SAR at code 0, with only a warning about mismatched input counts.
+- Cause: the Icarus co-simulation cannot restart.
+- Fix: every deck that contains `wacod_top` runs one transient. The whole bench prints the final code, so a dead SAR shows.
+
+## Whole run too slow
+- Failed: the first whole run took 6.4 s of CPU a simulated ns on a loaded machine, 17 min for 160 ns.
+- Cause: about 120 PSP transistors are evaluated at every 1 ps step, and the comparator's edges cut the step further.
+- Fix: reset is released at 14 ns and the run ends at 140 ns. The tolerance stays at reltol 1e-4, because the fundamental is read 60 dB below the second harmonic.
+
+## Command benches saw one cell
+- Failed: the sign and dac benches stopped with an unknown subcircuit.
+- Cause: a command bench gets in its netlist only the cells that its `cell` key lists.
+- Fix: both list all six leaf cells.
