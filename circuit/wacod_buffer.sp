@@ -9,7 +9,7 @@ xct2 bb vss cap_cmim w=11u l=11u
 xrbb vbuf bb vss rppd w=0.5u l=1.65u
 
 * BUFFER
-* Nx=8 at 4 mA: 0.5 mA an emitter unit keeps ft near its peak and far below ikf (18 mA)
+* Nx=8 at 6 mA: 0.75 mA an emitter unit keeps ft near its peak and far below ikf (18 mA)
 xq3 bc bb be vss npn13G2 Nx=8
 * 3 ohm of emitter degeneration keeps the 2f x 3f product, which lands on fin, low
 xre be vss vss rsil w=10u l=2.8u
