@@ -26,13 +26,14 @@ cdn inn 0 1p
 
 * AMPLIFY PHASE
 vsel sel 0 {vdd}
+vseld seld 0 0
 vazv azv 0 0
 vazx azx 0 0
-vazxb azxb 0 {vdd}
+vazxd azxd 0 {vdd}
 vazl azl 0 0
-vazlb azlb 0 {vdd}
+vazld azld 0 {vdd}
 vlckb lckb 0 {vdd}
-xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln wacod_comparator_preamp
+xpre vdd vss inp inn vcm pbias sel seld azv azx azxd azl azld x2p x2n lp ln wacod_comparator_preamp
 xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch
 
 * The storage nodes float in the amplify phase. These resistors give them their auto-zero level
@@ -68,9 +69,9 @@ let area = df * (density[1,n-1] + density[0,n-2]) / 2
 let amplify_v2 = mean(area) * (n - 1) / gain^2
 let source_v2 = mean(df * (source[1,n-1] + source[0,n-2]) / 2) * (n - 1) / gain^2
 
-* kT/C OF THE STORAGE CAPACITORS (0.3 AND 0.1 PF), BOTH SIDES
+* kT/C OF THE STORAGE CAPACITORS (0.3 AND 0.25 PF), BOTH SIDES
 let cstore1 = 0.3e-12
-let cstore2 = 0.1e-12
+let cstore2 = 0.25e-12
 let ktc_v2 = 2 * 1.380649e-23 * tk * (1 / cstore1 / gain1^2 + 1 / cstore2 / gain^2)
 
 let noise_uv = 1e6 * sqrt(amplify_v2 + ktc_v2)

@@ -28,7 +28,7 @@ xmpb y b n1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 .ends
 
 * Non-inverting RC delay between two inverters
-.subckt wacod_comparator_delay a y vdd vss l=4u c=3.6u
+.subckt wacod_comparator_delay a y vdd vss l=2u c=2.5u
 xi1 a n1 vdd vss wacod_comparator_inv
 xr n1 n2 vss rhigh w=0.5u l={l}
 xc n2 vss cap_cmim w={c} l={c}
@@ -36,54 +36,58 @@ xi2 n2 y vdd vss wacod_comparator_inv
 .ends
 
 * PREAMPLIFIERS WITH OUTPUT OFFSET STORAGE
-.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln
+.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel seld azv azx azxd azl azld x2p x2n lp ln
 xmb pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u        ; 10 uA at gm/ID near 15, low Vsg leaves the tails headroom
 xmt1 s1 pbias vdd vdd sg13_lv_pmos w=156u l=0.5u ng=13 as=31.44p ad=31.44p ps=173.2u pd=173.2u ; 13x, 130 uA, set by input noise
-xmt2 s2 pbias vdd vdd sg13_lv_pmos w=72u l=0.5u ng=6 as=17.28p ad=13.68p ps=98.88u pd=74.28u     ; 6x, 60 uA
+xmt2 s2 pbias vdd vdd sg13_lv_pmos w=84u l=0.5u ng=7 as=17.76p ad=17.76p ps=98.96u pd=98.96u     ; 7x, 70 uA
 
 xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; about 0.2 kohm, its noise adds to the detector's 1.6 kohm
 xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xsz g1p azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
+xdsp g1p seld g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; dummy, half width, on just after the switch opens
+xdsn g1n seld g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xsz g1p azv g1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
 
 * The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
 * NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
 xm1p a1n g1p s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u   ; 65 uA a side at gm/ID near 22
 xm1n a1p g1n s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u
+xn1p g1p a1p cap_cmim w=7.5u l=7.5u     ; 85 fF cancels the gate-drain overlap of the opposite device
+xn1n g1n a1n cap_cmim w=7.5u l=7.5u
 xr1p a1p vss vss rppd w=1u l=38u        ; 10 kohm, output common mode near 0.65 V
 xr1n a1n vss vss rppd w=1u l=38u
-xc1p a1p x2p cap_cmim w=17.3u l=17.3u   ; 0.45 pF, four times the input of stage 2
-xc1n a1n x2n cap_cmim w=17.3u l=17.3u
-xk2p x2p azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xk2n x2n azx vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xd2p x2p azxb x2p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; dummy, half width
-xd2n x2n azxb x2n vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xc1p a1p x2p cap_cmim w=14.1u l=14.1u   ; 0.3 pF, six times the input of stage 2
+xc1n a1n x2n cap_cmim w=14.1u l=14.1u
+xk2p x2p azx vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xk2n x2n azx vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xd2p x2p azxd x2p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half width, on just after the clamp opens
+xd2n x2n azxd x2n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xm2p a2n x2p s2 s2 sg13_lv_pmos w=40u l=0.26u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u         ; 30 uA a side at gm/ID near 19
-xm2n a2p x2n s2 s2 sg13_lv_pmos w=40u l=0.26u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-xn2p x2p a2p cap_cmim w=3.65u l=3.65u   ; 20 fF cancels the gate-drain overlap of the opposite device
-xn2n x2n a2n cap_cmim w=3.65u l=3.65u
-xr2p a2p vss vss rppd w=0.5u l=41.5u    ; 22 kohm, output common mode near 0.65 V
-xr2n a2n vss vss rppd w=0.5u l=41.5u
-xc2p a2p lp cap_cmim w=11u l=11u        ; 0.18 pF, four times the latch input
-xc2n a2n ln cap_cmim w=11u l=11u
-xklp lp azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xkln ln azl vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdlp lp azlb lp vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xdln ln azlb ln vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm2p a2n x2p s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u       ; 35 uA a side at gm/ID near 22
+xm2n a2p x2n s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+xn2p x2p a2p cap_cmim w=5.2u l=5.2u     ; 40 fF cancels the gate-drain overlap of the opposite device
+xn2n x2n a2n cap_cmim w=5.2u l=5.2u
+xr2p a2p vss vss rppd w=0.5u l=33.5u    ; 17.5 kohm, output common mode near 0.6 V
+xr2n a2n vss vss rppd w=0.5u l=33.5u
+xc2p a2p lp cap_cmim w=12.9u l=12.9u    ; 0.25 pF, about three times the latch input
+xc2n a2n ln cap_cmim w=12.9u l=12.9u
+xklp lp azl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xkln ln azl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xdlp lp azld lp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xdln ln azld ln vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends
 
 * STRONGARM LATCH
 * Fires while lckb is low. sab falls when lp is above ln, sbb when ln is above lp.
 .subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb
-xmt t lckb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xma1 xa lp t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; 4 um2 a side for 1.6 mV, two devices average the length mismatch
-xma2 xa lp t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb1 xb ln t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmb2 xb ln t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmt t lckb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; limits the pair's overdrive, so the regeneration devices matter less
+xma1 xa lp t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; 8 um2 a side for 1.1 mV, two devices average the length mismatch
+xma2 xa lp t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb1 xb ln t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+xmb2 xb ln t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmxa oa ob xa vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; its threshold mismatch comes in behind an integration gain near 2
 xmxb ob oa xb vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmna oa ob vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmnb ob oa vss vss sg13_lv_nmos w=1u l=0.26u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmna oa ob vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnb ob oa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmra oa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrb ob lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrxa xa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -93,7 +97,7 @@ xib ob sbb vdd vss wacod_comparator_inv
 .ends
 
 .subckt wacod_comparator vdd vss inp inn vcm pbias clk comp valid
-xpre vdd vss inp inn vcm pbias sel azv azx azxb azl azlb x2p x2n lp ln wacod_comparator_preamp
+xpre vdd vss inp inn vcm pbias sel seld azv azx azxd azl azld x2p x2n lp ln wacod_comparator_preamp
 xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch
 
 * SR LATCH
@@ -119,16 +123,20 @@ xd0 vb d0 vdd vss wacod_comparator_inv
 xe1 d0 e1 vdd vss wacod_comparator_delay
 xe2 e1 e2 vdd vss wacod_comparator_delay
 xe3 e2 e3 vdd vss wacod_comparator_delay
+xl2 d0 l2 vdd vss wacod_comparator_delay l=10u c=10u         ; clamps close once the input short has settled
 
 xsel1 d0 e3 sel0 vdd vss wacod_comparator_nor
 xsel2 sel0 selb vdd vss wacod_comparator_inv wn=1u wp=2u
 xsel3 selb sel vdd vss wacod_comparator_inv wn=1u wp=2u
+xsel4 sel seld vdd vss wacod_comparator_inv wn=1u wp=2u
 xazv1 e2 e3 azvb vdd vss wacod_comparator_nand
 xazv2 azvb azv vdd vss wacod_comparator_inv
-xazx1 d0 e2 azxb vdd vss wacod_comparator_nand
+xazx1 d0 l2 azxb vdd vss wacod_comparator_nand
 xazx2 azxb azx vdd vss wacod_comparator_inv
-xazl1 e1 e2 azlb vdd vss wacod_comparator_nand
+xazx3 azx azxd vdd vss wacod_comparator_inv
+xazl1 e1 l2 azlb vdd vss wacod_comparator_nand
 xazl2 azlb azl vdd vss wacod_comparator_inv
+xazl3 azl azld vdd vss wacod_comparator_inv
 
 xlk1 e1 e1b vdd vss wacod_comparator_inv
 xlk2 ck e1b lckb vdd vss wacod_comparator_nand wn=2u wp=2u
