@@ -33,6 +33,14 @@ def decisions(time, comp, vdd):
     return [bool(level > vdd / 2) for level in levels]
 
 
+def signed_margin_mv(time, det, wanted):
+    """Mean detector output once the first decision is near, positive when it points the right way."""
+    settled = det[time > (DECISION_EDGES_NS[0] - 5.0) * 1e-9]
+    if settled.size == 0:
+        raise core_runs.RunError("no detector output before the first decision")
+    return 1e3 * float(np.mean(settled)) * (1 if wanted else -1)
+
+
 def main():
     env = core_runs.environment()
     fin = float(os.environ.get("SIGNOFF_FIN", "11.5e9"))
@@ -64,10 +72,9 @@ def main():
         time, comp = waves[f"clocked_{code}"]["comp"]
         wrong += sum(decision != wanted for decision in decisions(time, comp, vdd))
         time, det = waves[f"clocked_{code}"]["det"]
-        settled = det[time > (DECISION_EDGES_NS[0] - 5.0) * 1e-9]
-        margins.append(1e3 * float(np.mean(settled)) * (1 if wanted else -1))
+        margins.append((f"code {code}", signed_margin_mv(time, det, wanted)))
     print(f"wrong_decisions = {wrong}")
-    print(f"margin_mv = {min(margins):.4f}")
+    print(f"margin_mv = {search.worst(margins, 'min')[1]:.4f}")
     return 0
 
 
