@@ -47,18 +47,22 @@ let step = 0
 let last = 0
 let offset = 0
 let above = 0
+let undecided = 0
 
 * BINARY SEARCH
+* A trial within a few uV of the threshold can leave the latch undecided for 5 ns. Its comp is
+* then the last decision, which is right to the resolution of the search, so a few such trials
+* are allowed.
 * Each trial starts from the same state and runs four decisions; the first three let the offset
-* storage settle, and comp is read after the fourth (clk edge at 65 ns).
+* storage settle, and comp is read 5 ns after the fourth (clk edge at 65 ns), which leaves a metastable latch time to settle.
 while step < 10
   let mid = (lo + hi) / 2
   alterparam vid = $&mid
   reset
-  tran 50p 67n
+  tran 50p 70n
   let last = length(v(comp)) - 1
   if v(valid)[last] < 0.6
-    echo "Error: no decision at vid = $&mid"
+    let undecided = undecided + 1
   end
   if v(comp)[last] > 0.6
     let hi = mid
@@ -68,14 +72,20 @@ while step < 10
   let step = step + 1
 end
 let offset = (lo + hi) / 2
+if undecided > 3
+  echo "Error: $&undecided trials ended without a decision"
+end
 
 * ONE DAC STEP ABOVE THE THRESHOLD
 * valid delay and supply current, and a check of the sign of comp
 let above = offset + 0.15m
 alterparam vid = $&above
 reset
-tran 50p 67n
+tran 50p 70n
 let last = length(v(comp)) - 1
+if v(valid)[last] < 0.6
+  echo "Error: no decision one step above the threshold"
+end
 if v(comp)[last] < 0.6
   echo "Error: comp low one step above the threshold"
 end
@@ -89,5 +99,6 @@ let supply_ua = -1e6 * supply
 echo "offset_mv = $&offset_mv"
 echo "valid_delay_ns = $&valid_delay_ns"
 echo "supply_ua = $&supply_ua"
+echo "undecided_trials = $&undecided"
 .endc
 .end

@@ -45,7 +45,7 @@ xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u
 xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xdsp g1p seld g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; dummy, half width, on just after the switch opens
 xdsn g1n seld g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xsz g1p azv g1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
+xsz g1p azv g1n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
 
 * The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
 * NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
@@ -123,14 +123,17 @@ xd0 vb d0 vdd vss wacod_comparator_inv
 xe1 d0 e1 vdd vss wacod_comparator_delay
 xe2 e1 e2 vdd vss wacod_comparator_delay
 xe3 e2 e3 vdd vss wacod_comparator_delay
-xl2 d0 l2 vdd vss wacod_comparator_delay l=10u c=10u         ; clamps close once the input short has settled
+xl2 d0 l2 vdd vss wacod_comparator_delay l=6u c=7u           ; clamps close once the input short has settled
 
 xsel1 d0 e3 sel0 vdd vss wacod_comparator_nor
 xsel2 sel0 selb vdd vss wacod_comparator_inv wn=1u wp=2u
 xsel3 selb sel vdd vss wacod_comparator_inv wn=1u wp=2u
 xsel4 sel seld vdd vss wacod_comparator_inv wn=1u wp=2u
-xazv1 e2 e3 azvb vdd vss wacod_comparator_nand
-xazv2 azvb azv vdd vss wacod_comparator_inv
+* The input short closes right after the input switches open and opens before they close.
+xazv1 d0 e2 azv0 vdd vss wacod_comparator_nor
+xazv2 azv0 azv1 vdd vss wacod_comparator_inv
+xazv3 azv1 seld azvb vdd vss wacod_comparator_nand
+xazv4 azvb azv vdd vss wacod_comparator_inv
 xazx1 d0 l2 azxb vdd vss wacod_comparator_nand
 xazx2 azxb azx vdd vss wacod_comparator_inv
 xazx3 azx azxd vdd vss wacod_comparator_inv
@@ -138,6 +141,6 @@ xazl1 e1 l2 azlb vdd vss wacod_comparator_nand
 xazl2 azlb azl vdd vss wacod_comparator_inv
 xazl3 azl azld vdd vss wacod_comparator_inv
 
-xlk1 e1 e1b vdd vss wacod_comparator_inv
-xlk2 ck e1b lckb vdd vss wacod_comparator_nand wn=2u wp=2u
+* The latch resets as soon as the decision is held, which keeps its kickback short.
+xlk ck vb lckb vdd vss wacod_comparator_nand wn=2u wp=2u
 .ends
