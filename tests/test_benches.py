@@ -90,7 +90,7 @@ def test_null_imbalance_known_answer():
 
 
 def test_null_imbalance_outside_sweep_fails():
-    phasors = {level: complex(0.1e-3 * (level - 5.0), 0.0) for level in dac_bench.IMBALANCES_DB}
+    phasors = {level: complex(0.1e-3 * (level - 7.0), 0.0) for level in dac_bench.IMBALANCES_DB}
     with pytest.raises(ValueError):
         dac_bench.null_imbalance(phasors)
 

@@ -8,7 +8,7 @@ import search
 import spectrum
 
 CODES = (0, 63)
-IMBALANCES_DB = (-3.0, -1.0, 1.0, 3.0)
+IMBALANCES_DB = (-5.0, -2.0, 2.0, 5.0)
 STOP_NS = 12.0
 FIN = 11.5e9                     # the balun is specified at mid-band
 
