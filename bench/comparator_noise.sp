@@ -69,9 +69,9 @@ let area = df * (density[1,n-1] + density[0,n-2]) / 2
 let amplify_v2 = mean(area) * (n - 1) / gain^2
 let source_v2 = mean(df * (source[1,n-1] + source[0,n-2]) / 2) * (n - 1) / gain^2
 
-* kT/C OF THE STORAGE CAPACITORS (0.3 AND 0.25 PF), BOTH SIDES
+* kT/C OF THE STORAGE CAPACITORS (0.3 AND 0.2 PF), BOTH SIDES
 let cstore1 = 0.3e-12
-let cstore2 = 0.25e-12
+let cstore2 = 0.2e-12
 let ktc_v2 = 2 * 1.380649e-23 * tk * (1 / cstore1 / gain1^2 + 1 / cstore2 / gain^2)
 
 let noise_uv = 1e6 * sqrt(amplify_v2 + ktc_v2)

@@ -26,6 +26,14 @@ rrst rstsrc rst_n 50
 
 xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
 
+* START-UP STATE
+* The comparator's SR latch and valid gate are loops, and its offset storage nodes float while
+* clk is low, so the operating point failed at slow. Latches start in their clk-low state and the
+* storage nodes at vcm.
+.nodeset v(xtop.xcore.xcomp.ck)=0 v(xtop.xcore.xcomp.vb)={vdd} v(xtop.xcore.xcomp.z)=0 v(xtop.xcore.xcomp.d0)=0
+.nodeset v(xtop.xcore.xcomp.q)={vdd} v(xtop.xcore.xcomp.qb)=0 v(xtop.xcore.xcomp.sab)={vdd} v(xtop.xcore.xcomp.sbb)={vdd}
+.ic v(xtop.xcore.xcomp.x2p)=0.45 v(xtop.xcore.xcomp.x2n)=0.45 v(xtop.xcore.xcomp.lp)=0.45 v(xtop.xcore.xcomp.ln)=0.45
+
 .control
 set num_threads=1
 tran 1p 140n 0

@@ -39,20 +39,19 @@ xi2 n2 y vdd vss wacod_comparator_inv
 .subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel seld azv azx azxd azl azld x2p x2n lp ln
 xmb pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u        ; 10 uA at gm/ID near 15, low Vsg leaves the tails headroom
 xmt1 s1 pbias vdd vdd sg13_lv_pmos w=156u l=0.5u ng=13 as=31.44p ad=31.44p ps=173.2u pd=173.2u ; 13x, 130 uA, set by input noise
-xmt2 s2 pbias vdd vdd sg13_lv_pmos w=84u l=0.5u ng=7 as=17.76p ad=17.76p ps=98.96u pd=98.96u     ; 7x, 70 uA
+xmt2 s2 pbias vdd vdd sg13_lv_pmos w=120u l=0.5u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u    ; 10x, 100 uA
 
 xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; about 0.2 kohm, its noise adds to the detector's 1.6 kohm
 xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
 xdsp g1p seld g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; dummy, half width, on just after the switch opens
 xdsn g1n seld g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xsz g1p azv g1n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         ; auto-zero shorts the inputs, which keep the detector's common mode
+xszp vcm azv g1p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; auto-zero holds both inputs at vcm, the detector's common mode
+xszn vcm azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
 * NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
 xm1p a1n g1p s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u   ; 65 uA a side at gm/ID near 22
 xm1n a1p g1n s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u
-xn1p g1p a1p cap_cmim w=7.5u l=7.5u     ; 85 fF cancels the gate-drain overlap of the opposite device
-xn1n g1n a1n cap_cmim w=7.5u l=7.5u
 xr1p a1p vss vss rppd w=1u l=38u        ; 10 kohm, output common mode near 0.65 V
 xr1n a1n vss vss rppd w=1u l=38u
 xc1p a1p x2p cap_cmim w=14.1u l=14.1u   ; 0.3 pF, six times the input of stage 2
@@ -62,14 +61,14 @@ xk2n x2n azx vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xd2p x2p azxd x2p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half width, on just after the clamp opens
 xd2n x2n azxd x2n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-xm2p a2n x2p s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u       ; 35 uA a side at gm/ID near 22
-xm2n a2p x2n s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
-xn2p x2p a2p cap_cmim w=5.2u l=5.2u     ; 40 fF cancels the gate-drain overlap of the opposite device
-xn2n x2n a2n cap_cmim w=5.2u l=5.2u
-xr2p a2p vss vss rppd w=0.5u l=33.5u    ; 17.5 kohm, output common mode near 0.6 V
-xr2n a2n vss vss rppd w=0.5u l=33.5u
-xc2p a2p lp cap_cmim w=12.9u l=12.9u    ; 0.25 pF, about three times the latch input
-xc2n a2n ln cap_cmim w=12.9u l=12.9u
+xm2p a2n x2p s2 s2 sg13_lv_pmos w=114u l=0.26u ng=19 as=22.56p ad=22.56p ps=127.5u pd=127.5u     ; 50 uA a side at gm/ID near 22
+xm2n a2p x2n s2 s2 sg13_lv_pmos w=114u l=0.26u ng=19 as=22.56p ad=22.56p ps=127.5u pd=127.5u
+xn2p x2p a2p cap_cmim w=6.2u l=6.2u     ; 57 fF cancels the gate-drain overlap of the opposite device
+xn2n x2n a2n cap_cmim w=6.2u l=6.2u
+xr2p a2p vss vss rppd w=0.5u l=23u      ; 12 kohm, output common mode near 0.6 V
+xr2n a2n vss vss rppd w=0.5u l=23u
+xc2p a2p lp cap_cmim w=11.5u l=11.5u    ; 0.2 pF, about three times the latch input
+xc2n a2n ln cap_cmim w=11.5u l=11.5u
 xklp lp azl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xkln ln azl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xdlp lp azld lp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -79,7 +78,7 @@ xdln ln azld ln vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * STRONGARM LATCH
 * Fires while lckb is low. sab falls when lp is above ln, sbb when ln is above lp.
 .subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb
-xmt t lckb vdd vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u      ; limits the pair's overdrive, so the regeneration devices matter less
+xmt t lckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xma1 xa lp t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; 8 um2 a side for 1.1 mV, two devices average the length mismatch
 xma2 xa lp t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xmb1 xb ln t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u

@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first transistor cut. Every finding below
-names the run or test that covers it. Figures come from schematic transistor runs at tt unless
-marked otherwise, and the run that made each is named in the README.
+The plan was reviewed twice, once before design and once during the first transistor cut. Every
+finding below names the run or test that covers it. Figures are schematic transistor figures from
+the first whole sign-off run (``signoff run signoff/wacod.toml``, listed in the README), at tt
+unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -17,7 +18,7 @@ marked otherwise, and the run that made each is named in the README.
        fundamental 14 to 20 %, so a 0.8 % step rails the search
      - serious
      - DAC sized in base volts, +-35 mV end to end, 1.1 mV a step through 2 kohm base resistors
-     - ``dac`` bench, row dac_range (2.23 dB at tt)
+     - ``dac`` bench, row dac_range (2.30 dB at tt, 1.92 dB at slow)
    * - Settling in one half clock: bias node, detector RC and two preamps leave 10 % of a step
      - serious
      - StrongARM fires on the rising edge, ``valid`` clocks the SAR, auto-zero after the code
@@ -26,12 +27,14 @@ marked otherwise, and the run that made each is named in the README.
    * - Rejection at band edges and capacitor corners
      - serious
      - series LC trap at fin on the tank, capacitive tap into the buffer, output high-pass
-     - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement), pending
+     - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement); 51.3 and
+       51.6 dB at tt, 44.3 dB at slow and 12.5 GHz, 44.9 dB at fast and 10.5 GHz, pending
    * - 2f feedthrough through an imbalanced LO
      - serious
      - ring driven by a limiting HBT pair, gate bias from a replica switch; the detector bench
        prints the residual offset in steps beside its rows
-     - ``detector`` bench, figure feedthrough_steps (-3.0 steps at tt, 11.5 GHz), row sign
+     - ``detector`` bench, figure feedthrough_steps (-3.2 steps at tt, 11.5 GHz), row sign
+       (none wrong at tt, pending at slow and fast)
    * - Start-up unmeasurable on a working near-class-B pair
      - serious
      - supply ramp without drive, then -3 dBm on and the pair's mean current read over 50 ns
@@ -42,17 +45,19 @@ marked otherwise, and the run that made each is named in the README.
      - ``comparator`` bench, row comparator_offset
    * - Conversion gain at the corners
      - serious
-     - buffer at 4 mA with a 1:4 tap, target near -3 dB at tt mid-band
-     - ``whole`` at both band edges, row gain
+     - wider tank (0.3 nH coil, 350 ohm across it), buffer at 6 mA with a 1:4 tap
+     - ``whole`` at both band edges, row gain (-1.9 dB at tt, 11.5 GHz; -9.3 dB worst, at
+       fast and 10.5 GHz)
    * - CPU time of the whole runs
      - serious
-     - first run timed (6.4 s a simulated ns on a loaded machine), timeline cut to 140 ns,
-       ``minutes`` set from it
+     - first run timed (about 6 s of CPU a simulated ns on a loaded machine), timeline cut to
+       140 ns, ``minutes`` set from it (60 for ``whole``)
      - run times in the CI log
    * - Buffer overdriven by the tank swing
      - minor
      - capacitive tap near 1:4 from the tank
-     - ``whole``, row collector_peak, figure hd3_rejection_db
+     - ``whole``, row collector_peak (1.37 V worst), figure hd3_rejection_db; the buffer's
+       remixing of 2f and 3f onto fin is in ``doc/failures.md``
    * - Comparator offset budget
      - minor
      - two preamps with output offset storage, dummies on the switches
@@ -60,14 +65,14 @@ marked otherwise, and the run that made each is named in the README.
    * - Supply current of driven devices
      - minor
      - budget taken with drive on
-     - ``whole``, row supply_current (7.5 mA at tt)
+     - ``whole``, row supply_current (9.7 mA at tt)
    * - DAC DNL from one wide device a bit
      - minor
      - bit k is one device of 2^k unit fingers (``ng``)
      - ``dac`` bench; mismatch runs of ``whole``
    * - Search out of range for the sign bench
      - minor
-     - best code for +1 dB near mid+12 to mid+14; the bench fails when best +-4 leaves 0..63
+     - best code for +1 dB near mid+9 to mid+15; the bench fails when best +-4 leaves 0..63
      - ``sign`` bench
    * - Rejection and improvement never measured with the extracted core and the wiring between
        its cells
@@ -88,6 +93,8 @@ marked otherwise, and the run that made each is named in the README.
      - ``comparator_noise`` deck; model rows pending
    * - Only +1 dB with +2 deg of balun error is tested; +1 dB with -2 deg is also allowed
      - serious
-     - the balun model takes either sign and its test checks all four; the short core run with
-       -2 deg and ``whole`` on the worse case are not run yet
-     - ``tests/test_balun.py``; pending (balun phase sign)
+     - the balun model takes either sign and its test checks all four. A short core run at tt,
+       11.5 GHz left 177 uV of output fundamental at the best code with +2 deg and 48 uV with
+       -2 deg, so the default +2 deg is the worse sign there and ``whole`` runs it. The other
+       corners and band edges are not compared yet
+     - ``tests/test_balun.py``; pending (balun phase sign at the corners)

@@ -42,3 +42,23 @@ transistor runs at tt unless said otherwise.
 - Failed: the sign and dac benches stopped with an unknown subcircuit.
 - Cause: a command bench gets in its netlist only the cells that its `cell` key lists.
 - Fix: both list all six leaf cells.
+
+## Fundamental remixed by the buffer
+- Failed: with a wider tank and a 1:3 tap, the output fundamental hardly moved with the code (1.6 dB from mid-scale to the best code), although the tank's own fundamental fell by 12 dB.
+- Cause: the buffer's second-order products of 2f and 3f (and of 2f and fin) land on fin, and with 45 mV at its base they were larger than the pair's calibrated residual.
+- Fix: 3 ohm of emitter degeneration (with eight times that in the replica), a tap near 1:4 and 6 mA in the buffer. Calibration then gained 7.5 dB at tt, 11.5 GHz, and conversion gain is -1.9 dB there.
+
+## Gain at the band edges
+- Failed: with a 0.12 nH tank coil and the trap, conversion gain at tt fell from -5.2 dB at 11.5 GHz to -11.9 dB at 10.5 GHz.
+- Cause: the trap branch adds reactance slope to the tank, so its loaded Q was near 8 with a large capacitor.
+- Fix: a 0.3 nH tank coil with a smaller MIM and about 350 ohm across the tank. Gain at tt is -7.3, -1.9 and -6.0 dB at 10.5, 11.5 and 12.5 GHz.
+
+## Whole run at the fast corner timed out
+- Failed: the first sign-off run stopped the whole run at fast, 12.5 GHz after 40 minutes.
+- Cause: ten whole runs and the other benches shared eight cores with other simulations, and the fast corner takes more steps.
+- Fix: the whole bench's time-out is 60 minutes. At tt it takes about 6 s of CPU a simulated ns (14 min for the 140 ns run on a loaded machine).
+
+## DAC range outside the sweep at fast
+- Failed: the dac bench stopped at fast because the in-phase residual did not change sign between -3 and +3 dB of input imbalance.
+- Cause: the end codes null more than 3 dB at the fast corner.
+- Fix: the sweep runs from -5 to +5 dB.
