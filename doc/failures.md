@@ -62,3 +62,8 @@ transistor runs at tt unless said otherwise.
 - Failed: the dac bench stopped at fast because the in-phase residual did not change sign between -3 and +3 dB of input imbalance.
 - Cause: the end codes null more than 3 dB at the fast corner.
 - Fix: the sweep runs from -5 to +5 dB.
+
+## Operating point failed at slow
+- Failed: the whole run at slow, 12.5 GHz stopped with "Transient op failed, timestep too small" once the comparator's final version was in.
+- Cause: the comparator's NAND SR latch and valid gate are loops, and its offset storage nodes float while clk is low, so the operating point has no unique solution at -40 C.
+- Fix: the whole bench sets the latches to their clk-low state with `.nodeset` and the storage nodes to vcm with `.ic`, as the comparator bench does. The operating point at slow then converges directly.
