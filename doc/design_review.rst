@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed twice, once before design and once during the first transistor cut. Every
 finding below names the run or test that covers it. Figures are schematic transistor figures from
-the first whole sign-off run (``signoff run signoff/wacod.toml``, listed in the README), at tt
-unless a corner is named.
+the sign-off run named in the README (``.ci/run`` of commit 249c47a), at tt unless a corner is
+named; the balun phase comparison is a short core run of its own.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +18,7 @@ unless a corner is named.
        fundamental 14 to 20 %, so a 0.8 % step rails the search
      - serious
      - DAC sized in base volts, +-35 mV end to end, 1.1 mV a step through 2 kohm base resistors
-     - ``dac`` bench, row dac_range (2.30 dB at tt, 1.92 dB at slow)
+     - ``dac`` bench, row dac_range (2.34 dB at tt, 3.50 dB at fast; the slow run stops, pending)
    * - Settling in one half clock: bias node, detector RC and two preamps leave 10 % of a step
      - serious
      - StrongARM fires on the rising edge, ``valid`` clocks the SAR, auto-zero after the code
@@ -28,13 +28,14 @@ unless a corner is named.
      - serious
      - series LC trap at fin on the tank, capacitive tap into the buffer, output high-pass
      - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement); 51.3 and
-       51.6 dB at tt, 44.3 dB at slow and 12.5 GHz, 44.9 dB at fast and 10.5 GHz, pending
+       51.6 dB at tt, 44.2 dB at slow and 12.5 GHz; at fast the search goes the wrong way (27.2
+       dB), pending
    * - 2f feedthrough through an imbalanced LO
      - serious
      - ring driven by a limiting HBT pair, gate bias from a replica switch; the detector bench
        prints the residual offset in steps beside its rows
-     - ``detector`` bench, figure feedthrough_steps (-3.2 steps at tt, 11.5 GHz), row sign
-       (none wrong at tt, pending at slow and fast)
+     - ``detector`` bench, figure feedthrough_steps (-2.9 and -3.5 steps at tt, 10.5 and 12.5
+       GHz), row sign (none wrong at tt, pending at slow and fast)
    * - Start-up unmeasurable on a working near-class-B pair
      - serious
      - supply ramp without drive, then -3 dBm on and the pair's mean current read over 50 ns
@@ -42,7 +43,7 @@ unless a corner is named.
    * - Strobe and auto-zero on one edge
      - serious
      - non-overlapping phases, auto-zero only after ``valid`` and ended before the inputs reconnect
-     - ``comparator`` bench, row comparator_offset
+     - ``comparator`` bench, row comparator_offset (0.19 mV at 3 sigma, pending)
    * - Conversion gain at the corners
      - serious
      - wider tank (0.3 nH coil, 350 ohm across it), buffer at 6 mA with a 1:4 tap
@@ -56,7 +57,7 @@ unless a corner is named.
    * - Buffer overdriven by the tank swing
      - minor
      - capacitive tap near 1:4 from the tank
-     - ``whole``, row collector_peak (1.37 V worst), figure hd3_rejection_db; the buffer's
+     - ``whole``, row collector_peak (1.44 V worst, fast), figure hd3_rejection_db; the buffer's
        remixing of 2f and 3f onto fin is in ``doc/failures.md``
    * - Comparator offset budget
      - minor

@@ -67,3 +67,13 @@ transistor runs at tt unless said otherwise.
 - Failed: the whole run at slow, 12.5 GHz stopped with "Transient op failed, timestep too small" once the comparator's final version was in.
 - Cause: the comparator's NAND SR latch and valid gate are loops, and its offset storage nodes float while clk is low, so the operating point has no unique solution at -40 C.
 - Fix: the whole bench sets the latches to their clk-low state with `.nodeset` and the storage nodes to vcm with `.ic`, as the comparator bench does. The operating point at slow then converges directly.
+
+## Operating point failed at slow in the command benches (open)
+- Failed: in the sign-off run of commit 249c47a the dac bench's run at slow (code 63, -5 dB) and the detector bench at slow, 12.5 GHz stopped with "Transient op failed".
+- Cause: the same latch loops and floating storage nodes as in the whole bench; these benches have no node sets yet.
+- Fix: not made yet. The rows dac_range and detector_phase carry it in `signoff/pending`.
+
+## Search goes the wrong way at fast (open)
+- Failed: at fast the search ended at code 21 at both band edges, so rejection fell to 27.2 dB and calibration lost 6.4 dB.
+- Cause: the sign bench at fast made 3 wrong decisions with the detector's output on the right side by 0.90 mV, so the comparator itself decides wrongly at the fast corner. Its timing there is not analysed yet.
+- Fix: not made yet. The rows rejection, improvement and sign carry it in `signoff/pending`.
