@@ -103,7 +103,8 @@ SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not bu
 
 ## Run times
 
-The first whole run at tt took 14 minutes of CPU for 140 ns of simulated time, about 6 s a
+The first whole run at tt (`signoff sim signoff/wacod.toml whole --corner tt`, schematic) took 14
+minutes of CPU for 140 ns of simulated time, about 6 s a
 simulated ns, on a machine that ran other simulations beside it. The whole bench's time-out is
 60 minutes, because a sign-off run starts ten whole runs at once on eight cores. The other benches
 take 3 to 6 minutes a run. `.ci/run` prints the time of every bench run after `signoff run`.
