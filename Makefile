@@ -5,11 +5,12 @@ VENV     := build/venv
 ACTIVATE := . $(VENV)/bin/activate
 CONFIG   := signoff/wacod.toml
 
-.PHONY: all venv tables test whole signoff clean
+.PHONY: all venv tables test whole signoff clean layout layout-png sense-ohms
 
 all: logic
 
 include mk/logic.mk
+include mk/crossings.mk
 
 $(VENV)/bin/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,8 +30,25 @@ test: venv logic
 whole: venv logic
 	$(ACTIVATE) && signoff sim $(CONFIG) whole --corner tt --at fin=11.5e9 --samples 0
 
-signoff: venv logic
+signoff: venv logic layout
 	$(ACTIVATE) && signoff run $(CONFIG)
+	$(ACTIVATE) && signoff run signoff/wacod_rfcore.toml
+
+# RF core layout from the kit's PCells (build/layout, never committed)
+layout: venv
+	$(PYTHON_EXE) layout/pcells.py build/layout/pcells
+	$(VENV)/bin/python layout/wacod_rfcore.py --out build/layout/wacod_rfcore.gds
+
+# layout picture for the notes (committed)
+layout-png: layout
+	$(VENV)/bin/python layout/plot.py build/layout/wacod_rfcore.gds doc/wacod_rfcore.png
+
+# sense path series ohms from one resistance extraction, outside CI
+sense-ohms: layout
+	mkdir -p build/layout/rc
+	sed 's/^parasitics = "c"/parasitics = "rc"/' signoff/wacod_rfcore.toml > build/layout/rc/wacod_rfcore.toml
+	signoff extract build/layout/rc/wacod_rfcore.toml wacod_rfcore --out build/layout/rc/log --to build/layout/rc
+	$(VENV)/bin/python layout/sense_ohms.py build/layout/rc/wacod_rfcore.spice | tee build/layout/rc/sense_ohms.txt
 
 clean:
 	rm -rf build

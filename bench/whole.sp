@@ -1,21 +1,10 @@
 WACOD whole circuit: start-up search, then rejection and gain
-.include $ROOT/circuit/lumped/balun.sp
-.include $ROOT/circuit/lumped/coil.sp
 .include $ROOT/circuit/wacod_core.sp
 .include $ROOT/circuit/wacod_top.sp
 
-* SUPPLY AND DRIVE
-* -3 dBm available from 50 ohm: 0.447 V peak open circuit
-vdd vdd 0 {vdd}
-vsrc src 0 sin(0 0.4472 {fin} 0 0 0)
-rsrc src in 50
-xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p
+.include $ROOT/bench/harness.sp
 
-* COILS AND LOAD
-xtank vdd tank wacod_coil l=0.3n f0=23e9
-xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
-xload vdd bc wacod_coil l=0.6n f0=23e9
-rload out 0 50
+vdd vdd 0 {vdd}
 
 * CALIBRATION CLOCK AND RESET
 * rising edges at 5 ns + k*20 ns; reset is released at 14 ns, so edges 25 to 125 ns decide bits 5 to 0
@@ -25,14 +14,6 @@ vrst rstsrc 0 pwl(0 0 14n 0 14.1n {vdd})
 rrst rstsrc rst_n 50
 
 xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
-
-* START-UP STATE
-* The comparator's SR latch and valid gate are loops, and its offset storage nodes float while
-* clk is low, so the operating point failed at slow. Latches start in their clk-low state and the
-* storage nodes at vcm.
-.nodeset v(xtop.xcore.xcomp.ck)=0 v(xtop.xcore.xcomp.vb)={vdd} v(xtop.xcore.xcomp.z)=0 v(xtop.xcore.xcomp.d0)=0
-.nodeset v(xtop.xcore.xcomp.q)={vdd} v(xtop.xcore.xcomp.qb)=0 v(xtop.xcore.xcomp.sab)={vdd} v(xtop.xcore.xcomp.sbb)={vdd}
-.ic v(xtop.xcore.xcomp.x2p)=0.45 v(xtop.xcore.xcomp.x2n)=0.45 v(xtop.xcore.xcomp.lp)=0.45 v(xtop.xcore.xcomp.ln)=0.45
 
 .control
 set num_threads=1

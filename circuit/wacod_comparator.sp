@@ -36,68 +36,70 @@ xi2 n2 y vdd vss wacod_comparator_inv
 .ends
 
 * PREAMPLIFIERS WITH OUTPUT OFFSET STORAGE
-.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel seld azv azx azxd azl azld x2p x2n lp ln
-xmb pbias pbias vdd vdd sg13_lv_pmos w=12u l=0.5u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u        ; 10 uA at gm/ID near 15, low Vsg leaves the tails headroom
-xmt1 s1 pbias vdd vdd sg13_lv_pmos w=156u l=0.5u ng=13 as=31.44p ad=31.44p ps=173.2u pd=173.2u ; 13x, 130 uA, set by input noise
-xmt2 s2 pbias vdd vdd sg13_lv_pmos w=120u l=0.5u ng=10 as=26.4p ad=22.8p ps=148.4u pd=123.8u    ; 10x, 100 uA
+* Every load drops I*R near 0.6 V, which holds over the corners because pbias sinks a
+* current set by a voltage across an rppd resistor, the loads' own type.
+.subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azl x2p x2n lp ln mismatch_switches=1 mismatch_pairs=1 mismatch_rest=1
+xmb pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.26u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u mm_ok={mismatch_rest} ; 10 uA at 1 uA/um, the tails' unit finger
+xmt1 s1 pbias vdd vdd sg13_lv_pmos w=400u l=0.26u ng=80 as=69p ad=68p ps=441u pd=434u mm_ok={mismatch_rest} ; 40x, 400 uA, low R1 for the 0.9 pF storage
+xmt2 s2 pbias vdd vdd sg13_lv_pmos w=200u l=0.26u ng=40 as=35p ad=34p ps=221u pd=217u mm_ok={mismatch_rest} ; 20x, 200 uA
 
-xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; about 0.2 kohm, its noise adds to the detector's 1.6 kohm
-xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xdsp g1p seld g1p vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   ; dummy, half width, on just after the switch opens
-xdsn g1n seld g1n vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xszp vcm azv g1p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; auto-zero holds both inputs at vcm, the detector's common mode
-xszn vcm azv g1n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* INPUT SWITCHES AND SHORT
+xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.3p ad=2.0p ps=14.8u pd=8.3u mm_ok={mismatch_switches} ; about 0.2 kohm beside the detector's 560 ohm
+xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.3p ad=2.0p ps=14.8u pd=8.3u mm_ok={mismatch_switches}
+xszd g1p azv g1n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch_switches} ; shorts the pair's inputs
+xszp vcm azv g1p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch_switches} ; common mode only
+xszn vcm azv g1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch_switches}
 
-* The pairs are PMOS, not NMOS as first planned: the inputs sit at vcm near 0.45 V, where an
-* NMOS pair would leave its tail no headroom at 1.08 V and -40 C.
-xm1p a1n g1p s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u   ; 65 uA a side at gm/ID near 22
-xm1n a1p g1n s1 s1 sg13_lv_pmos w=170u l=0.26u ng=34 as=33.8p ad=32.3p ps=193.5u pd=182.9u
-xr1p a1p vss vss rppd w=1u l=38u        ; 10 kohm, output common mode near 0.65 V
-xr1n a1n vss vss rppd w=1u l=38u
-xc1p a1p x2p cap_cmim w=14.1u l=14.1u   ; 0.3 pF, six times the input of stage 2
-xc1n a1n x2n cap_cmim w=14.1u l=14.1u
-xk2p x2p azx vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xk2n x2n azx vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xd2p x2p azxd x2p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half width, on just after the clamp opens
-xd2n x2n azxd x2n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* STAGE 1
+* The pairs are PMOS: the inputs sit at vcm near 0.4 V, where an NMOS pair would leave its
+* tail no headroom at 1.08 V and -40 C.
+xm1p a1n g1p s1 s1 sg13_lv_pmos w=320u l=0.26u ng=64 as=55p ad=54p ps=353u pd=347u mm_ok={mismatch_pairs} ; 200 uA a side at gm/ID near 21
+xm1n a1p g1n s1 s1 sg13_lv_pmos w=320u l=0.26u ng=64 as=55p ad=54p ps=353u pd=347u mm_ok={mismatch_pairs}
+xr1p a1p vss vss rppd w=2u l=23.1u mm_ok={mismatch_rest} ; 3 kohm, 0.6 V at 200 uA
+xr1n a1n vss vss rppd w=2u l=23.1u mm_ok={mismatch_rest}
+xc1p a1p x2p cap_cmim w=24.5u l=24.5u mm_ok={mismatch_rest} ; 0.9 pF, six times the input of stage 2
+xc1n a1n x2n cap_cmim w=24.5u l=24.5u mm_ok={mismatch_rest}
+xk2d x2p azx x2n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch_switches} ; across the pair, so its charge splits evenly
+xk2p x2p azx vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches} ; common mode only, small for little charge
+xk2n x2n azx vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches}
 
-xm2p a2n x2p s2 s2 sg13_lv_pmos w=114u l=0.26u ng=19 as=22.56p ad=22.56p ps=127.5u pd=127.5u     ; 50 uA a side at gm/ID near 22
-xm2n a2p x2n s2 s2 sg13_lv_pmos w=114u l=0.26u ng=19 as=22.56p ad=22.56p ps=127.5u pd=127.5u
-xn2p x2p a2p cap_cmim w=6.2u l=6.2u     ; 57 fF cancels the gate-drain overlap of the opposite device
-xn2n x2n a2n cap_cmim w=6.2u l=6.2u
-xr2p a2p vss vss rppd w=0.5u l=23u      ; 12 kohm, output common mode near 0.6 V
-xr2n a2n vss vss rppd w=0.5u l=23u
-xc2p a2p lp cap_cmim w=11.5u l=11.5u    ; 0.2 pF, about three times the latch input
-xc2n a2n ln cap_cmim w=11.5u l=11.5u
-xklp lp azl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xkln ln azl vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdlp lp azld lp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xdln ln azld ln vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* STAGE 2
+xm2p a2n x2p s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=14p ad=13.6p ps=89u pd=86u mm_ok={mismatch_pairs} ; 100 uA a side at gm/ID near 16, small input for the divider
+xm2n a2p x2n s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=14p ad=13.6p ps=89u pd=86u mm_ok={mismatch_pairs}
+xn2p x2p a2p cap_cmim w=5.2u l=5.2u mm_ok={mismatch_rest} ; 40 fF cancels the gate-drain overlap of the opposite device
+xn2n x2n a2n cap_cmim w=5.2u l=5.2u mm_ok={mismatch_rest}
+xr2p a2p vss vss rppd w=1u l=23.1u mm_ok={mismatch_rest} ; 6 kohm, 0.6 V at 100 uA
+xr2n a2n vss vss rppd w=1u l=23.1u mm_ok={mismatch_rest}
+xc2p a2p lp cap_cmim w=17.3u l=17.3u mm_ok={mismatch_rest} ; 0.45 pF, six times the latch input
+xc2n a2n ln cap_cmim w=17.3u l=17.3u mm_ok={mismatch_rest}
+xkld lp azl ln vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok={mismatch_switches} ; across the pair
+xklp lp azl vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches} ; common mode only
+xkln ln azl vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches}
 .ends
 
 * STRONGARM LATCH
 * Fires while lckb is low. sab falls when lp is above ln, sbb when ln is above lp.
-.subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb
-xmt t lckb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xma1 xa lp t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; 8 um2 a side for 1.1 mV, two devices average the length mismatch
-xma2 xa lp t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmb1 xb ln t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmb2 xb ln t vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xmxa oa ob xa vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    ; its threshold mismatch comes in behind an integration gain near 2
-xmxb ob oa xb vdd sg13_lv_pmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmna oa ob vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmnb ob oa vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmra oa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrb ob lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrxa xa lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrxb xb lckb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb mismatch=1
+xmt t lckb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=9.0p ad=9.0p ps=60u pd=50u mm_ok={mismatch} ; three times the input pair's width
+xma1 xa lp t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch} ; 16 um2 a side for 0.8 mV, two devices average the length mismatch
+xma2 xa lp t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch}
+xmb1 xb ln t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch}
+xmb2 xb ln t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch}
+xmxa oa ob xa vdd sg13_lv_pmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok={mismatch} ; 2 um2, larger or longer regenerates too slowly
+xmxb ob oa xb vdd sg13_lv_pmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok={mismatch}
+xmna oa ob vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch} ; 2 um2, larger or longer regenerates too slowly
+xmnb ob oa vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch}
+xmra oa lckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch}
+xmrb ob lckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch}
+xmrxa xa lckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch}
+xmrxb xb lckb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch}
 xia oa sab vdd vss wacod_comparator_inv
 xib ob sbb vdd vss wacod_comparator_inv
 .ends
 
-.subckt wacod_comparator vdd vss inp inn vcm pbias clk comp valid
-xpre vdd vss inp inn vcm pbias sel seld azv azx azxd azl azld x2p x2n lp ln wacod_comparator_preamp
-xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch
+.subckt wacod_comparator vdd vss inp inn vcm pbias clk comp valid mismatch_latch=1 mismatch_switches=1 mismatch_pairs=1 mismatch_rest=1
+xpre vdd vss inp inn vcm pbias sel azv azx azl x2p x2n lp ln wacod_comparator_preamp mismatch_switches={mismatch_switches} mismatch_pairs={mismatch_pairs} mismatch_rest={mismatch_rest}
+xarm vdd vss lp ln lckb sab sbb wacod_comparator_latch mismatch={mismatch_latch}
 
 * SR LATCH
 xsq sbb qb q vdd vss wacod_comparator_nand
@@ -115,31 +117,37 @@ xov3 vd2 valid vdd vss wacod_comparator_inv
 
 * CLOCK
 xck1 clk clkb vdd vss wacod_comparator_inv
-xck2 clkb ck vdd vss wacod_comparator_inv wn=1u wp=2u
+xck2 clkb ck vdd vss wacod_comparator_inv wn=2u wp=4u
 
 * PHASES
+* The stage-1 clamp opens at the falling clk edge and the latch clamp about 2 ns later, so
+* stage 2 settles the clamp's charge and stage 1's last settling into its own storage.
 xd0 vb d0 vdd vss wacod_comparator_inv
-xe1 d0 e1 vdd vss wacod_comparator_delay
+xe1 d0 e1 vdd vss wacod_comparator_delay l=8u c=5u
 xe2 e1 e2 vdd vss wacod_comparator_delay
 xe3 e2 e3 vdd vss wacod_comparator_delay
-xl2 d0 l2 vdd vss wacod_comparator_delay l=6u c=7u           ; clamps close once the input short has settled
+
+xazx1 d0 azxb vdd vss wacod_comparator_inv
+xazx2 azxb azx vdd vss wacod_comparator_inv wn=1u wp=2u
+xazl1 e1 azlb vdd vss wacod_comparator_inv
+xazl2 azlb azl vdd vss wacod_comparator_inv wn=1u wp=2u
 
 xsel1 d0 e3 sel0 vdd vss wacod_comparator_nor
 xsel2 sel0 selb vdd vss wacod_comparator_inv wn=1u wp=2u
 xsel3 selb sel vdd vss wacod_comparator_inv wn=1u wp=2u
-xsel4 sel seld vdd vss wacod_comparator_inv wn=1u wp=2u
 * The input short closes right after the input switches open and opens before they close.
 xazv1 d0 e2 azv0 vdd vss wacod_comparator_nor
 xazv2 azv0 azv1 vdd vss wacod_comparator_inv
-xazv3 azv1 seld azvb vdd vss wacod_comparator_nand
+xazv3 azv1 selb azvb vdd vss wacod_comparator_nand
 xazv4 azvb azv vdd vss wacod_comparator_inv
-xazx1 d0 l2 azxb vdd vss wacod_comparator_nand
-xazx2 azxb azx vdd vss wacod_comparator_inv
-xazx3 azx azxd vdd vss wacod_comparator_inv
-xazl1 e1 l2 azlb vdd vss wacod_comparator_nand
-xazl2 azlb azl vdd vss wacod_comparator_inv
-xazl3 azl azld vdd vss wacod_comparator_inv
 
 * The latch resets as soon as the decision is held, which keeps its kickback short.
-xlk ck vb lckb vdd vss wacod_comparator_nand wn=2u wp=2u
+xlk ck vb lckb vdd vss wacod_comparator_nand wn=6u wp=6u
+
+* START-UP STATE
+* clk-low state of the loops, and the floating storage nodes at the common mode, so that the
+* operating point needs neither gmin stepping nor a transient fallback.
+.nodeset v(ck)=0 v(clkb)={vdd} v(vb)={vdd} v(z)=0 v(d0)=0 v(e1)=0 v(e2)=0 v(e3)=0
+.nodeset v(q)={vdd} v(qb)=0 v(sab)={vdd} v(sbb)={vdd} v(lckb)={vdd}
+.ic v(x2p)={0.375*vdd} v(x2n)={0.375*vdd} v(lp)={0.375*vdd} v(ln)={0.375*vdd}
 .ends

@@ -1,10 +1,8 @@
-* doubler core: the six leaf cells wired, with the trap capacitor
+* doubler core: RF core, bias, comparator and buffer wired, with the trap capacitor
 .subckt wacod_core vdd vss rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0
 
 xbias vdd vss rf_p rf_n b1 b2 vbuf idac idet pbias vcm wacod_bias
-xdac vdd vss idac c5 c4 c3 c2 c1 c0 b1 b2 wacod_dac
-xpair vdd tank b1 b2 sense vss wacod_pair
-xdet vdd vss rf_p rf_n sense det_p det_n vcm idet wacod_detector
+xrf vdd vss rf_p rf_n b1 b2 tank idac idet vcm c5 c4 c3 c2 c1 c0 det_p det_n wacod_rfcore
 xcomp vdd vss det_p det_n vcm pbias clk comp valid wacod_comparator
 xbuf tank bc out vbuf vss wacod_buffer
 

@@ -1,5 +1,5 @@
 * synchronous fundamental detector: LO limiter, switch ring, RC low-pass
-.subckt wacod_detector vdd vss rf_p rf_n sense det_p det_n vcm idet
+.subckt wacod_detector vdd vss rf_p rf_n sense det_p det_n vcm idet g_p g_n rin_p rin_n
 
 * LIMITER BIAS
 * idet comes from the bias cell's PMOS mirror

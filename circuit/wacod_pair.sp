@@ -9,6 +9,9 @@ xq2 tank b2 sense vss npn13G2 Nx=2
 
 * SENSE RESISTOR
 * about 15 ohm: 0.24 mV of fundamental a DAC step for the detector, 40 mV DC drop
+* contacts and vias in series, counted with Magic's 15 ohm a contact and 9 ohm a Via1:
+* 9 contact bars of 11 cuts on each head, 0.15 ohm a head; 64 Via1 on the emitter side,
+* 0.14 ohm; the ground side stays on Metal1. 0.44 ohm in all, under 3 % of Rs
 xrs sense vss vss rsil w=4u l=8u
 
 * TANK

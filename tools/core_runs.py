@@ -9,15 +9,16 @@ import numpy as np
 from whole_post import PostError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-SOURCE_VOLTS = 0.4472            # -3 dBm available from 50 ohm, open-circuit peak
 WINDOW_NS = 4.0                  # read over the last 4 ns of each run
 PROBES = {
     "out": "v(out)",
-    "sense": "v(xcore.sense)",
+    "sense": "v(xcore.xrf.sense)",
     "det": "v(xcore.det_p)-v(xcore.det_n)",
-    "lo": "v(xcore.xdet.g_p)-v(xcore.xdet.g_n)",
+    "lo": "v(xcore.xrf.g_p)-v(xcore.xrf.g_n)",
     "comp": "v(comp)",
     "valid": "v(valid)",
+    "tank": "v(tank)",
+    "bc": "v(bc)",
 }
 
 
@@ -59,17 +60,10 @@ def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_
     return f"""{name}
 .include {header}
 .include {netlist}
-.include {ROOT}/circuit/lumped/balun.sp
-.include {ROOT}/circuit/lumped/coil.sp
 .include {ROOT}/circuit/wacod_core.sp
+.include {ROOT}/bench/harness.sp
+.param fin={fin} balun_amp_db={amp_db} balun_phase_deg={phase_deg}
 vdd vdd 0 {vdd}
-vsrc src 0 sin(0 {SOURCE_VOLTS} {fin} 0 0 0)
-rsrc src in 50
-xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p amp_db={amp_db} phase_deg={phase_deg}
-xtank vdd tank wacod_coil l=0.3n f0=23e9
-xtrap trap 0 wacod_coil l=0.25n f0=11.5e9
-xload vdd bc wacod_coil l=0.6n f0=23e9
-rload out 0 50
 {clock}
 rclk clksrc clk 50
 {code_sources(code, vdd)}
@@ -89,7 +83,9 @@ def run(deck_text, name, folder, probes):
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        # the harness names its includes by $ROOT, as the decks do
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                              env={**os.environ, "ROOT": str(ROOT)})
     text = log.read_text()
     if done.returncode != 0 or "\nError" in text or "Simulation interrupted" in text:
         raise RunError(f"ngspice failed on {deck}; see {log}")

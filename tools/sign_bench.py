@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 
 import numpy as np
@@ -8,6 +7,7 @@ import core_runs
 import search
 import spectrum
 
+FIN = 11.5e9                     # the sign row is stated at mid-band only
 SEARCH_CODES = (24, 36, 48, 60)
 SEARCH_STOP_NS = 12.0
 DISTANCE = 4
@@ -43,7 +43,7 @@ def signed_margin_mv(time, det, wanted):
 
 def main():
     env = core_runs.environment()
-    fin = float(os.environ.get("SIGNOFF_FIN", "11.5e9"))
+    fin = FIN
     vdd = float(env["SIGNOFF_VDD"])
     header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
 
@@ -55,6 +55,9 @@ def main():
     best = best_code_from_output(core_runs.run_many(jobs, folder), fin)
     low, high = best.code - DISTANCE, best.code + DISTANCE
     print(f"best_code = {best.code}")
+    # output fundamental per code and the quadrature residual that no code removes
+    print(f"out_step_uv = {1e6 * abs(best.step):.4f}")
+    print(f"out_quadrature_uv = {1e6 * abs(best.quadrature):.4f}")
     if low < 0 or high > 63:
         raise core_runs.RunError(f"best code {best.code} leaves no room for {DISTANCE} steps either side in 0..63")
 

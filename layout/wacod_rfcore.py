@@ -1,0 +1,477 @@
+import argparse
+import math
+import pathlib
+
+import gdstk
+
+# LAYERS
+POLY = 5
+CONT = 6
+EXTBLOCK = 111
+METAL = {1: 8, 2: 10, 3: 30, 4: 50, 5: 67, 6: 126}
+VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}
+PIN_TEXT = 25
+
+CUT = 0.19
+CUT_PITCH = 0.48   # V1.b1 and alike: arrays over 3 by 3 need 0.29 um
+PAD = 0.4
+
+
+# DRAWING HELPERS
+class Drawing:
+    def __init__(self, name, pcells, parent=None):
+        if parent is None:
+            self.library = gdstk.Library(name, unit=1e-6, precision=1e-9)
+            self.variants = {}
+        else:
+            self.library = parent.library
+            self.variants = parent.variants
+        self.top = self.library.new_cell(name)
+        self.pcells = pcells
+        self.pins = []
+
+    def part(self, name):
+        return Drawing(name, self.pcells, parent=self)
+
+    def add(self, part, x, y, labels=()):
+        self.top.add(gdstk.Reference(part.top, (x, y)))
+        for text, level, u, v in part.pins:
+            if text in labels:
+                self.pin(text, level, x + u, y + v)
+
+    def variant(self, name):
+        if name not in self.variants:
+            source = gdstk.read_gds(str(self.pcells / f"{name}.gds"))
+            cell = source.top_level()[0]
+            cell.name = "pc_" + name
+            self.library.add(cell)
+            self.variants[name] = cell
+        return self.variants[name]
+
+    def place(self, name, x, y, mirror=False, rotation=0):
+        # mirror flips about the device's own y axis
+        if mirror:
+            reference = gdstk.Reference(self.variant(name), (x, y), rotation=math.pi + rotation, x_reflection=True)
+        else:
+            reference = gdstk.Reference(self.variant(name), (x, y), rotation=rotation)
+        self.top.add(reference)
+        return Frame(x, y, mirror, rotation)
+
+    def box(self, layer, x0, y0, x1, y1, datatype=0):
+        self.top.add(gdstk.rectangle((min(x0, x1), min(y0, y1)), (max(x0, x1), max(y0, y1)),
+                                     layer=layer, datatype=datatype))
+
+    def metal(self, level, x0, y0, x1, y1):
+        self.box(METAL[level], x0, y0, x1, y1)
+
+    def cuts(self, level, x0, y0, x1, y1, margin=0.1):
+        """Fill a box with cuts of via level (1 is Via1) and return how many."""
+        x0, x1 = min(x0, x1) + margin, max(x0, x1) - margin
+        y0, y1 = min(y0, y1) + margin, max(y0, y1) - margin
+        columns = max(1, int((x1 - x0 - CUT) / CUT_PITCH + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - CUT) / CUT_PITCH + 1e-6) + 1)
+        left = (x0 + x1) / 2 - ((columns - 1) * CUT_PITCH + CUT) / 2
+        bottom = (y0 + y1) / 2 - ((rows - 1) * CUT_PITCH + CUT) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = round(left + column * CUT_PITCH, 3)
+                y = round(bottom + row * CUT_PITCH, 3)
+                self.box(VIA[level], x, y, x + CUT, y + CUT)
+        return columns * rows
+
+    def stack(self, x, y, low, high, width=PAD, height=PAD):
+        """Vias from metal low to metal high centred on (x, y), with a pad on every metal."""
+        for level in range(low, high + 1):
+            w, h = (width, height) if level == low else (max(width, PAD), max(height, PAD))
+            self.metal(level, x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+        for level in range(low, high):
+            self.cuts(level, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+    def pin(self, text, level, x, y):
+        self.pins.append((text, level, x, y))
+        self.top.add(gdstk.Label(text, (x, y), layer=METAL[level], texttype=PIN_TEXT))
+
+
+class Frame:
+    """Maps a placed variant's own coordinates to the top cell."""
+
+    def __init__(self, x, y, mirror, rotation):
+        self.x, self.y, self.mirror, self.rotation = x, y, mirror, rotation
+
+    def point(self, u, v):
+        if self.mirror:
+            u = -u
+        c, s = round(math.cos(self.rotation)), round(math.sin(self.rotation))
+        return self.x + c * u - s * v, self.y + s * u + c * v
+
+    def rect(self, u0, v0, u1, v1):
+        (x0, y0), (x1, y1) = self.point(u0, v0), self.point(u1, v1)
+        return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+
+def symmetric(drawing, level, x0, y0, x1, y1):
+    """A box and its image about x = 0."""
+    drawing.metal(level, x0, y0, x1, y1)
+    drawing.metal(level, -x1, y0, -x0, y1)
+
+
+# PAIR
+# Q1 and Q2 are mirror images about x = 0 with their pSD edges touching; every route of one
+# is the image of the other's.
+SENSE_HEAD_BARS = 8  # extra contact bars on each head of the sense resistor
+
+
+def rsil_heads(drawing, frame, length, width):
+    """Extra contact bars on both heads of an rsil, with Metal1 over them; returns the pad boxes.
+
+    The bars sit at a 0.44 um pitch because contact bars need 0.28 um between them (CntB.b).
+    """
+    pads = []
+    for sign, edge in ((1, length + 0.35), (-1, -0.35)):
+        far = edge + sign * 0.44 * SENSE_HEAD_BARS
+        drawing.box(POLY, *frame.rect(0, edge - sign * 0.01, width, far))
+        drawing.box(EXTBLOCK, *frame.rect(-0.18, edge, width + 0.18, far + sign * 0.18))
+        for bar in range(SENSE_HEAD_BARS):
+            near = edge + sign * (0.21 + 0.44 * bar)
+            drawing.box(CONT, *frame.rect(0.07, near, width - 0.07, near + sign * 0.16))
+        start = edge - sign * 0.28
+        pads.append(frame.rect(0.02, start, width - 0.02, far + sign * 0.25))
+    for box in pads:
+        drawing.metal(1, *box)
+    return pads
+
+
+def draw_pair(drawing, labels):
+    q1 = drawing.place("npn_nx2", -5.2, 0)
+    drawing.place("npn_nx2", 5.2, 0, mirror=True)
+
+    # EMITTERS: one Metal2 plate across both emitter bars
+    e0 = q1.rect(-0.925, -0.785, 2.775, 0.77)
+    drawing.metal(2, e0[0], e0[1], -e0[0], e0[3])
+
+    # COLLECTORS: Metal1 bars joined, lifted to Metal3 along their length
+    c0 = q1.rect(-0.925, 1.02, 2.775, 1.46)
+    drawing.metal(1, c0[0], c0[1], -c0[0], c0[3])
+    drawing.metal(2, c0[0], c0[1], -c0[0], c0[3])
+    drawing.metal(3, c0[0], c0[1], -c0[0], 5.2)
+    drawing.cuts(1, c0[0], c0[1], -c0[0], c0[3], margin=0.12)
+    drawing.cuts(2, c0[0], c0[1], -c0[0], c0[3], margin=0.12)
+
+    # BASES: Via1 on the bars, out to the sides on Metal2 below the emitter plate
+    b0 = q1.rect(-0.975, -1.26, 2.825, -1.02)
+    for side in (-1, 1):
+        drawing.box(VIA[1], side * 4.6 - 0.095, -1.235, side * 4.6 + 0.095, -1.045)
+        drawing.box(VIA[1], side * 5.8 - 0.095, -1.235, side * 5.8 + 0.095, -1.045)
+    symmetric(drawing, 2, -9.4, -1.24, -4.45, -1.04)
+    drawing.metal(2, -9.4, -1.24, -9.0, -5.0)
+    drawing.metal(2, 9.0, -1.24, 9.4, -5.0)
+    drawing.pin("b1", 2, -9.2, -4.8)
+    drawing.pin("b2", 2, 9.2, -4.8)
+
+    # SENSE RESISTOR
+    # Rs = 16.2 ohm drawn. Contacts and vias in series, counted with Magic's 15 ohm a contact
+    # and 9 ohm a Via1: 9 contact bars of 11 cuts on each head, 0.15 ohm a head; 64 Via1 on the
+    # emitter side, 0.14 ohm; the ground side stays on Metal1. 0.44 ohm in all, under 3 % of Rs.
+    rs = drawing.place("rsil_sense", -2.0, -17.0)
+    top, bottom = rsil_heads(drawing, rs, 8.0, 4.0)
+    drawing.metal(2, top[0], top[1], top[2], e0[3])
+    vias = drawing.cuts(1, top[0], top[1], top[2], top[3])
+
+    # GROUND: Metal1 plate under the resistor, with the substrate tap
+    drawing.place("ptap", -0.39, bottom[1] - 1.8)
+    drawing.pin("vss", 1, 3.5, bottom[1] - 1.2)
+
+    # TANK CAPACITOR: top plate out on TopMetal1 to a Metal5 island over the collectors
+    cap = drawing.place("cmim_tank", -7.0, 6.6)
+    drawing.box(METAL[6], -4.0, 3.7, 4.0, 7.2)
+    for level in (3, 4, 5):
+        drawing.metal(level, -4.0, 3.9, 4.0, 5.1)
+    for column in range(8):
+        x = -3.2 + 0.84 * column
+        drawing.box(VIA[5], x, 4.29, x + 0.42, 4.71)
+    drawing.cuts(3, -4.0, 3.9, 4.0, 5.1)
+    drawing.cuts(4, -4.0, 3.9, 4.0, 5.1)
+
+    # bottom plate to ground down the left side on Metal4
+    plate = cap.rect(-0.6, -0.6, 14.6, 14.6)
+    drawing.metal(5, -10.0, plate[1], plate[0] + 0.3, plate[3])
+    drawing.metal(4, -10.0, plate[1], -8.2, plate[3])
+    drawing.cuts(4, -10.0, plate[1], -8.2, plate[3])
+    ground = (-10.0, bottom[1] - 2.5, 5.0, bottom[3])
+    drawing.metal(1, *ground)
+    drawing.metal(4, -10.0, ground[1], -8.2, plate[1])
+    for level in (1, 2, 3):
+        drawing.metal(level, -10.0, ground[1], -8.2, ground[1] + 2.0)
+        drawing.cuts(level, -10.0, ground[1], -8.2, ground[1] + 2.0)
+
+    # DAMPING RESISTOR: tank at its lower head, vdd at its upper
+    rt = drawing.place("rppd_damp", 10.0, 2.6)
+    lower = rt.rect(0.02, -0.43, 0.98, -0.13)
+    upper = rt.rect(0.02, 1.33, 0.98, 1.63)
+    drawing.metal(3, -c0[0] - 0.5, 1.4, 11.0, 2.6)
+    drawing.stack(10.5, lower[1] + 0.15, 1, 3, width=0.9, height=0.3)
+    drawing.metal(3, 10.0, lower[1], 11.0, 2.6)
+    drawing.stack(10.5, upper[1] + 0.15, 1, 2, width=0.9, height=0.3)
+    drawing.pin("tank", 2, 0.0, 1.24)
+    if labels:
+        drawing.pin("vdd", 2, 10.5, upper[1] + 0.15)
+        drawing.pin("sense", 2, 0.0, -2.0)
+    return {"plate": plate, "ground": ground, "sense_vias": vias}
+
+
+# DAC
+# Unit fingers (0.3u x 2u) in a 9 by 11 common-centroid array with a dummy at each row end.
+# Every row has a Metal1 vss rail and a Metal2 gate rail below it and one Metal3 track a drain
+# net above it; the tracks end on Metal4 trunks at the array's right.
+UNIT_PITCH = 3.2
+ROW_PITCH = 6.2
+ROWS, COLUMNS = 9, 11
+DRAINS = ["t0", "t1", "t2", "t3", "t4", "t5", "idac"]
+FINGERS = {"t1": 2, "t2": 4, "t3": 8, "t4": 16, "t5": 32, "idac": 36}
+TRUNK_X = 42.0
+TRUNK_PITCH = 0.9
+
+
+def track_y(index):
+    return 1.3 + 0.55 * index
+
+
+def centroid_plan():
+    """Drain net of every active unit: bit 0 at the centre, every other net in point-symmetric pairs."""
+    centre = (ROWS // 2, COLUMNS // 2)
+    plan = {centre: "t0"}
+    pairs = [(r, c) for r in range(ROWS) for c in range(COLUMNS) if (r, c) < (ROWS - 1 - r, COLUMNS - 1 - c)]
+    pairs.sort(key=lambda cell: ((cell[0] - centre[0]) ** 2 + (cell[1] - centre[1]) ** 2, cell))
+    given = {net: 0 for net in FINGERS}
+    for cell in pairs:
+        # the net furthest behind its share takes the next pair, so each spreads from the centre out
+        net = min(FINGERS, key=lambda n: (given[n] / FINGERS[n], -FINGERS[n]))
+        given[net] += 2
+        plan[cell] = net
+        plan[(ROWS - 1 - cell[0], COLUMNS - 1 - cell[1])] = net
+    return plan
+
+
+def unit_gate(drawing, x, y):
+    """Poly pad and contact under a unit's gate; returns the pad centre."""
+    drawing.box(POLY, x + 1.19, y - 0.75, x + 1.49, y - 0.17)
+    drawing.box(CONT, x + 1.26, y - 0.68, x + 1.42, y - 0.52)
+    drawing.metal(1, x + 1.19, y - 0.75, x + 1.49, y - 0.45)
+    return x + 1.34, y - 0.6
+
+
+def draw_unit_array(drawing):
+    plan = centroid_plan()
+    right = (COLUMNS + 1) * UNIT_PITCH + 2.68
+    trunk_top = (ROWS - 1) * ROW_PITCH + track_y(len(DRAINS) - 1) + 0.3
+    for row in range(ROWS):
+        y = row * ROW_PITCH
+        drawing.metal(1, -1.0, y - 1.5, right, y - 1.0)
+        drawing.metal(2, 0.0, y - 0.8, TRUNK_X + 6 * TRUNK_PITCH + 0.4, y - 0.4)
+        for index, net in enumerate(DRAINS):
+            x_end = TRUNK_X + index * TRUNK_PITCH + 0.4
+            drawing.metal(3, 0.0, y + track_y(index), x_end, y + track_y(index) + 0.3)
+            drawing.cuts(3, x_end - 0.4, y + track_y(index), x_end, y + track_y(index) + 0.3, margin=0.05)
+        drawing.stack(TRUNK_X + 6 * TRUNK_PITCH + 0.2, y - 0.6, 2, 4)
+        # substrate taps under the rail keep every finger within the 20 um of LU.b
+        for x in (0.8, 20.0, 39.2):
+            drawing.place("ptap", x, y - 2.42)
+            drawing.metal(1, x + 0.14, y - 2.33, x + 0.64, y - 1.4)
+        for column in range(COLUMNS + 2):
+            x = column * UNIT_PITCH
+            drawing.place("nmos_unit", x, y)
+            gate = unit_gate(drawing, x, y)
+            drawing.metal(1, x, y - 1.5, x + 0.3, y + 0.3)
+            net = plan.get((row, column - 1)) if 0 < column <= COLUMNS else None
+            if net is None:
+                # dummy: gate and drain to the vss rail
+                drawing.metal(1, x + 1.19, y - 1.5, x + 1.49, y - 0.45)
+                drawing.metal(1, x + 2.38, y - 1.5, x + 2.68, y + 0.3)
+                continue
+            drawing.box(VIA[1], gate[0] - 0.095, gate[1] - 0.095, gate[0] + 0.095, gate[1] + 0.095)
+            top = y + track_y(DRAINS.index(net)) + 0.35
+            drawing.metal(1, x + 2.38, y, x + 2.68, y + 1.0)
+            drawing.box(VIA[1], x + 2.435, y + 0.655, x + 2.625, y + 0.845)
+            drawing.metal(2, x + 2.33, y + 0.55, x + 2.73, top)
+            drawing.cuts(2, x + 2.33, top - 0.4, x + 2.73, top)
+    drawing.metal(1, -1.0, -1.5, -0.5, (ROWS - 1) * ROW_PITCH - 1.0)
+    for index in range(len(DRAINS)):
+        x = TRUNK_X + index * TRUNK_PITCH
+        drawing.metal(4, x, -50.0 if index < 6 else -16.0, x + 0.4, trunk_top)
+    return plan
+
+
+# PERIPHERY
+# Twelve rows going up, two a bit: inverter A with switch xmn (gate e), then inverter C with
+# switch xmp (gate d). Switch sources reach the t trunks on Metal1 below the array.
+PERIPHERY_Y = -50.0
+PERIPHERY_PITCH = 4.0
+SWITCH_X = 49.0
+ON_X, OP_X = SWITCH_X + 1.3, SWITCH_X + 2.1
+NMOS_X = SWITCH_X + 3.6
+PMOS_X = NMOS_X + 2.5
+VSS_X = NMOS_X - 0.8
+VDD_X = PMOS_X + 1.6
+SWITCHES = {0: "nmos_step", 1: "nmos_step", 2: "nmos_step", 3: "nmos_step", 4: "nmos_step4", 5: "nmos_step5"}
+SWITCH_W = {0: 0.5, 1: 0.5, 2: 0.5, 3: 0.5, 4: 1.0, 5: 2.0}
+
+
+def inverter_gate(drawing, x, y):
+    drawing.box(POLY, x + 0.34, y - 0.75, x + 0.47, y - 0.17)
+    drawing.box(POLY, x + 0.34, y - 0.75, x + 0.64, y - 0.45)
+    drawing.box(CONT, x + 0.41, y - 0.68, x + 0.57, y - 0.52)
+
+
+def draw_periphery(drawing):
+    top = PERIPHERY_Y + 11 * PERIPHERY_PITCH + 1.0
+    for row in range(12):
+        bit, second = divmod(row, 2)
+        y = PERIPHERY_Y + row * PERIPHERY_PITCH
+        width = SWITCH_W[bit]
+
+        # switch: source to its t trunk, drain to op or on, gate pad above
+        drawing.place(SWITCHES[bit], SWITCH_X, y)
+        trunk = TRUNK_X + bit * TRUNK_PITCH
+        drawing.metal(1, trunk, y - 0.05, SWITCH_X + 0.23, y + 0.35)
+        drawing.stack(trunk + 0.2, y + 0.15, 1, 4)
+        drain_x = OP_X if second else ON_X
+        drawing.metal(1, SWITCH_X + 0.58, y - 0.05, drain_x + 0.2, y + 0.35)
+        drawing.stack(drain_x, y + 0.15, 1, 3)
+        drawing.box(POLY, SWITCH_X + 0.34, y + width + 0.17, SWITCH_X + 0.47, y + width + 0.75)
+        drawing.box(POLY, SWITCH_X + 0.34, y + width + 0.45, SWITCH_X + 0.64, y + width + 0.75)
+        drawing.box(CONT, SWITCH_X + 0.41, y + width + 0.52, SWITCH_X + 0.57, y + width + 0.68)
+        drawing.metal(1, SWITCH_X + 0.34, y + width + 0.45, SWITCH_X + 0.64, y + width + 0.75)
+        drawing.box(VIA[1], SWITCH_X + 0.395, y + width + 0.505, SWITCH_X + 0.585, y + width + 0.695)
+
+        # inverter: NMOS source left to vss, PMOS source right to vdd, drains bridged
+        drawing.place("nmos_inv", NMOS_X, y)
+        drawing.place("pmos_inv", PMOS_X, y)
+        inverter_gate(drawing, NMOS_X, y)
+        inverter_gate(drawing, PMOS_X, y)
+        drawing.metal(1, VSS_X, y - 0.05, NMOS_X + 0.23, y + 0.35)
+        drawing.metal(1, PMOS_X + 0.58, y - 0.05, VDD_X + 0.4, y + 0.35)
+        drawing.metal(1, NMOS_X + 0.58, y, PMOS_X + 0.23, y + 0.3)
+        drawing.metal(1, NMOS_X + 0.34, y - 0.75, PMOS_X + 0.64, y - 0.45)
+
+        # output up to the switch gate on Metal2
+        drawing.box(VIA[1], NMOS_X + 0.805, y + 0.055, NMOS_X + 0.995, y + 0.245)
+        drawing.metal(2, NMOS_X + 0.7, y - 0.05, NMOS_X + 1.1, y + width + 0.8)
+        drawing.metal(2, SWITCH_X + 0.29, y + width + 0.4, NMOS_X + 1.1, y + width + 0.8)
+        if not second:
+            drawing.place("ptap", VSS_X, y + 1.5)
+            drawing.metal(1, VSS_X, y + 1.59, VSS_X + 0.4, y + 2.19)
+            drawing.place("ntap", PMOS_X - 0.1, y + 1.4)
+            drawing.metal(1, PMOS_X - 0.02, y + 1.7, VDD_X + 0.4, y + 2.1)
+        if second:
+            # inverter C takes e from inverter A in the row below
+            drawing.metal(1, NMOS_X + 1.4, y - PERIPHERY_PITCH, NMOS_X + 1.7, y - 0.45)
+        else:
+            drawing.box(VIA[1], PMOS_X + 0.395, y - 0.695, PMOS_X + 0.585, y - 0.505)
+            drawing.metal(2, PMOS_X + 0.29, y - 0.8, VDD_X + 1.6, y - 0.4)
+            drawing.pin(f"c{bit}", 2, VDD_X + 1.4, y - 0.6)
+
+    # RAILS AND WELL
+    drawing.metal(1, VSS_X, PERIPHERY_Y - 0.5, VSS_X + 0.4, -1.9)
+    drawing.metal(1, -1.0, -2.3, VSS_X + 0.4, -1.9)
+    drawing.metal(1, VDD_X, PERIPHERY_Y - 3.0, VDD_X + 0.4, top)
+    drawing.box(31, PMOS_X - 0.5, PERIPHERY_Y - 3.5, PMOS_X + 1.4, top)
+    drawing.place("ntap", PMOS_X - 0.1, PERIPHERY_Y - 2.8)
+    drawing.metal(1, PMOS_X, PERIPHERY_Y - 2.6, VDD_X + 0.4, PERIPHERY_Y - 2.0)
+    for x in (ON_X, OP_X):
+        drawing.metal(3, x - 0.2, PERIPHERY_Y - 0.05, x + 0.2, 2.0)
+    drawing.pin("vdd", 1, VDD_X + 0.2, top - 0.5)
+
+
+def draw_dac(drawing):
+    draw_unit_array(drawing)
+    draw_periphery(drawing)
+
+    # ISOLATION RESISTORS: op to b1 and on to b2, upper heads out on Metal2
+    for x in (OP_X - 0.25, ON_X - 0.25 - 2.0):
+        drawing.place("rppd_iso", x, 2.6)
+    drawing.metal(3, OP_X - 0.2, 1.6, OP_X + 0.2, 2.6)
+    drawing.stack(OP_X, 2.32, 1, 3, width=0.4, height=0.3)
+    drawing.metal(3, ON_X - 2.2, 1.6, ON_X + 0.2, 2.0)
+    drawing.metal(3, ON_X - 2.2, 1.6, ON_X - 1.8, 2.6)
+    drawing.stack(ON_X - 2.0, 2.32, 1, 3, width=0.4, height=0.3)
+    for x, pin in ((OP_X, "b1"), (ON_X - 2.0, "b2")):
+        drawing.stack(x, 2.6 + 9.58, 1, 2, width=0.4, height=0.3)
+        drawing.metal(2, x - 0.2, 2.6 + 9.58, x + 0.2, 2.6 + 12.0)
+        drawing.pin(pin, 2, x, 2.6 + 11.8)
+
+    # HOLD CAPACITOR: top plate on TopMetal1 to the idac trunk, bottom plate to the vss trunk
+    drawing.place("cmim_hold", 2.0, -24.0)
+    drawing.box(METAL[6], 19.0, -16.0, TRUNK_X + 6 * TRUNK_PITCH + 1.4, -14.36)
+    island = (TRUNK_X + 6 * TRUNK_PITCH, -15.8, TRUNK_X + 6 * TRUNK_PITCH + 1.2, -14.56)
+    drawing.metal(5, *island)
+    drawing.metal(4, *island)
+    drawing.cuts(4, *island)
+    cx = (island[0] + island[2]) / 2
+    drawing.box(VIA[5], cx - 0.21, -15.39, cx + 0.21, -14.97)
+    drawing.metal(5, -2.5, -24.6, 1.7, -5.4)
+    for level in (1, 2, 3, 4):
+        drawing.metal(level, -2.5, -24.6, -0.5, -5.4)
+        drawing.cuts(level, -2.5, -24.6, -0.5, -5.4)
+    drawing.metal(1, -1.0, -24.6, -0.5, -1.0)
+    drawing.pin("vss", 1, -0.75, -3.0)
+    drawing.pin("idac", 2, TRUNK_X + 2.0, -0.6)
+
+
+# RF CORE
+DAC_X = -75.0
+DAC_LABELS = ["vdd", "idac"] + [f"c{bit}" for bit in range(6)]
+
+
+def draw_rfcore(drawing):
+    ground = draw_pair(drawing, labels=False)["ground"]
+    dac = drawing.part("wacod_rfcore_dac")
+    draw_dac(dac)
+    drawing.add(dac, DAC_X, 0.0, labels=DAC_LABELS)
+
+    # b1 over to the left base, b2 above the tank capacitor to the right base
+    b1_x, b2_x = DAC_X + OP_X, DAC_X + ON_X - 2.0
+    drawing.metal(2, b1_x - 0.2, 14.2, -9.0, 14.6)
+    drawing.metal(2, -9.4, -1.24, -9.0, 14.6)
+    drawing.metal(2, b2_x - 0.2, 14.2, b2_x + 0.2, 23.2)
+    drawing.stack(b2_x, 23.0, 2, 3)
+    drawing.metal(3, b2_x - 0.2, 22.8, 9.4, 23.2)
+    drawing.stack(9.2, 23.0, 2, 3)
+    drawing.metal(2, 9.0, -1.24, 9.4, 23.2)
+
+    # vss from the periphery trunk to the ground plate on Metal2
+    vss_x = DAC_X + VSS_X + 0.2
+    drawing.stack(vss_x, -20.0, 1, 2)
+    drawing.metal(2, vss_x, -20.2, ground[0] + 1.0, -19.8)
+    drawing.stack(ground[0] + 0.8, -20.0, 1, 2)
+
+    # vdd from the periphery trunk to the damping resistor on Metal3
+    vdd_x = DAC_X + VDD_X + 0.2
+    drawing.stack(vdd_x, -5.2, 1, 3)
+    drawing.metal(3, vdd_x - 0.2, -5.4, 12.4, -5.0)
+    drawing.metal(3, 12.0, -5.4, 12.4, 4.68)
+    drawing.stack(12.2, 4.48, 2, 3)
+    drawing.metal(2, 10.5, 4.28, 12.4, 4.68)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--pcells", default="build/layout/pcells")
+    parser.add_argument("--out", default="build/layout/wacod_rfcore.gds")
+    parser.add_argument("--part", default="rfcore", choices=["rfcore", "pair", "dac"])
+    arguments = parser.parse_args()
+
+    name = "wacod_rfcore" if arguments.part == "rfcore" else "wacod_" + arguments.part
+    drawing = Drawing(name, pathlib.Path(arguments.pcells))
+    if arguments.part == "rfcore":
+        draw_rfcore(drawing)
+    elif arguments.part == "pair":
+        draw_pair(drawing, labels=True)
+    elif arguments.part == "dac":
+        draw_dac(drawing)
+
+    pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    drawing.library.write_gds(arguments.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -77,3 +77,23 @@ transistor runs at tt unless said otherwise.
 - Failed: at fast the search ended at code 21 at both band edges, so rejection fell to 27.2 dB and calibration lost 6.4 dB.
 - Cause: the sign bench at fast made 3 wrong decisions with the detector's output on the right side by 0.90 mV, so the comparator itself decides wrongly at the fast corner. Its timing there is not analysed yet.
 - Fix: not made yet. The rows rejection, improvement and sign carry it in `signoff/pending`.
+
+## Flat reference stayed off at slow
+- Failed: in the startup bench at slow the new flat reference (delta-Vbe over rsil) read 2.5 uV across its resistor after the ramp, so the comparator had no tail current.
+- Cause: its start-up sensed the diode's Vbe. At -40 C the leakage of the wide PMOS mirror lifts an unbiased npn13G2 diode above the sense device's threshold at nanoamps, so the start-up let go before the cell ran.
+- Fix: each delta-Vbe cell's start-up senses a small copy of its own current against a weak pull-down and feeds the diode until that copy appears. Both cells start at tt, slow and fast.
+
+## Comparator reference off by 25 % through its mirror
+- Failed: the flat cell ran at 52 uA, so a fifth of it should reach the comparator, but the comparator's diode took 12.7 uA at tt.
+- Cause: the NMOS mirror into the comparator had L = 1 um with 0.3 V more drain voltage on the sink than on its diode.
+- Fix: both mirror devices at L = 4 um, and the cell's rsil lengthened to 87 um for 10 uA at tt.
+
+## Startup bench never saw its drive
+- Failed: with reltol 1e-3 the startup bench read 0.24 mA of pair current at tt, as if no drive had been applied.
+- Cause: the run's 10 ns maximum step is exactly 115 periods of 11.5 GHz, so the simulator sampled the sine at its zeros and never shortened its step.
+- Fix: a PWL corner at drive-on gives the solver a breakpoint there. The pair current is then 1.74 mA at tt and 1.84 mA at slow.
+
+## Core runs lost the harness
+- Failed: every core deck written by `tools/core_runs.py` stopped with "Cannot read environmental variable ROOT" once the decks shared `bench/harness.sp`.
+- Cause: the harness names its includes by `$ROOT`, which signoff sets for its own decks but which a bench's own ngspice call did not have.
+- Fix: `core_runs.run` passes ROOT to ngspice.
