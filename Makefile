@@ -11,6 +11,8 @@ all: logic
 
 include mk/logic.mk
 include mk/crossings.mk
+include mk/checks.mk
+include mk/comparator.mk
 
 $(VENV)/bin/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)

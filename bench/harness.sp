@@ -16,11 +16,11 @@ xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p amp_db={balun_amp_db} phas
 * Magic extracts no inductance, so each coil's route is an inductor here: about 1 pH a um of
 * narrow wire from the drawn core's pins to the coils
 vcoil vdd coil_vdd 0               ; reads the current of the pair and the tank resistor
-xtank coil_vdd tank_route wacod_coil l=0.3n f0=23e9
+xtank coil_vdd tank_route wacod_coil l=0.23n f0=23e9
 lroute_tank tank_route tank 30p
-xtrap trap_route 0 wacod_coil l=0.25n f0=11.5e9
+xtrap trap_route 0 wacod_coil l=0.24n f0=11.5e9
 lroute_trap trap trap_route 25p
-xload vdd bc_route wacod_coil l=0.6n f0=23e9
+xload vdd bc_route wacod_coil l=0.54n f0=23e9
 lroute_bc bc_route bc 30p
 
 * LOAD

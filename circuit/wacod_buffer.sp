@@ -1,12 +1,12 @@
-* common-emitter output buffer with capacitive tap
+* common-emitter output buffer with a high-pass tap from the tank
 .subckt wacod_buffer tank bc out vbuf vss
 
 * TAP
-* near 1:4 with the base's own capacitance: about 30 mV at the base for 120 mV of tank swing
-xct1 tank bb cap_cmim w=9u l=9u
-xct2 bb vss cap_cmim w=11u l=11u
-* 1 kohm, one eighth of the replica's, drops the same voltage for the base current
-xrbb vbuf bb vss rppd w=0.5u l=1.65u
+* The tap is a series MIM into a 25 ohm base resistor rather than a capacitive divider. Its
+* high-pass passes 2fin about 3 dB better than fin; the base sees about 34 mV at tt.
+xct1 tank bb cap_cmim w=10.3u l=10.3u
+* one eighth of the replica's, so both base currents drop the same voltage
+xrbb vbuf bb vss rsil w=2u l=5.8u
 
 * BUFFER
 * Nx=8 at 6 mA: 0.75 mA an emitter unit keeps ft near its peak and far below ikf (18 mA)
@@ -15,8 +15,9 @@ xq3 bc bb be vss npn13G2 Nx=8
 xre be vss vss rsil w=10u l=2.8u
 
 * OUTPUT COUPLING
-* 0.3 pF in series with the 50 ohm load, tuned out by the load coil
-xco bc out cap_cmim w=14u l=14u
+* 0.17 pF in series with the 50 ohm load: with the load coil a high-pass that takes a few dB
+* more off fin than off 2fin. Smaller raises bc's swing against the output's.
+xco bc out cap_cmim w=10.7u l=10.7u
 
 * WIRE LOADS (estimated, removed once drawn)
 cw_bc bc vss 5f

@@ -36,16 +36,16 @@ xi2 n2 y vdd vss wacod_comparator_inv
 .ends
 
 * PREAMPLIFIERS WITH OUTPUT OFFSET STORAGE
-* Every load drops I*R near 0.6 V, which holds over the corners because pbias sinks a
-* current set by a voltage across an rppd resistor, the loads' own type.
+* Every load drops I*R near 0.6 V at tt. pbias sinks a current set by a voltage across an
+* rppd resistor, the loads' own type, so I*R moves only about 15 % over the corners.
 .subckt wacod_comparator_preamp vdd vss inp inn vcm pbias sel azv azx azl x2p x2n lp ln mismatch_switches=1 mismatch_pairs=1 mismatch_rest=1
-xmb pbias pbias vdd vdd sg13_lv_pmos w=10u l=0.26u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u mm_ok={mismatch_rest} ; 10 uA at 1 uA/um, the tails' unit finger
-xmt1 s1 pbias vdd vdd sg13_lv_pmos w=400u l=0.26u ng=80 as=69p ad=68p ps=441u pd=434u mm_ok={mismatch_rest} ; 40x, 400 uA, low R1 for the 0.9 pF storage
-xmt2 s2 pbias vdd vdd sg13_lv_pmos w=200u l=0.26u ng=40 as=35p ad=34p ps=221u pd=217u mm_ok={mismatch_rest} ; 20x, 200 uA
+xmb pbias pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u mm_ok={mismatch_rest} ; 10 uA at 0.6 uA/um, L=1u so that the tails follow it over their own Vds
+xmt1 s1 pbias vdd vdd sg13_lv_pmos w=896u l=1u ng=112 as=172.6p ad=170.2p ps=955.2u pd=938.6u mm_ok={mismatch_rest} ; 56 units, 560 uA
+xmt2 s2 pbias vdd vdd sg13_lv_pmos w=320u l=1u ng=40 as=63.2p ad=60.8p ps=351.8u pd=335.2u mm_ok={mismatch_rest} ; 20 units, 200 uA
 
 * INPUT SWITCHES AND SHORT
-xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.3p ad=2.0p ps=14.8u pd=8.3u mm_ok={mismatch_switches} ; about 0.2 kohm beside the detector's 560 ohm
-xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=2 as=2.3p ad=2.0p ps=14.8u pd=8.3u mm_ok={mismatch_switches}
+xsip inp sel g1p vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u mm_ok={mismatch_switches} ; about 0.2 kohm in series with the detector's ring
+xsin inn sel g1n vss sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u mm_ok={mismatch_switches}
 xszd g1p azv g1n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch_switches} ; shorts the pair's inputs
 xszp vcm azv g1p vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch_switches} ; common mode only
 xszn vcm azv g1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch_switches}
@@ -53,39 +53,41 @@ xszn vcm azv g1n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * STAGE 1
 * The pairs are PMOS: the inputs sit at vcm near 0.4 V, where an NMOS pair would leave its
 * tail no headroom at 1.08 V and -40 C.
-xm1p a1n g1p s1 s1 sg13_lv_pmos w=320u l=0.26u ng=64 as=55p ad=54p ps=353u pd=347u mm_ok={mismatch_pairs} ; 200 uA a side at gm/ID near 21
-xm1n a1p g1n s1 s1 sg13_lv_pmos w=320u l=0.26u ng=64 as=55p ad=54p ps=353u pd=347u mm_ok={mismatch_pairs}
-xr1p a1p vss vss rppd w=2u l=23.1u mm_ok={mismatch_rest} ; 3 kohm, 0.6 V at 200 uA
-xr1n a1n vss vss rppd w=2u l=23.1u mm_ok={mismatch_rest}
-xc1p a1p x2p cap_cmim w=24.5u l=24.5u mm_ok={mismatch_rest} ; 0.9 pF, six times the input of stage 2
-xc1n a1n x2n cap_cmim w=24.5u l=24.5u mm_ok={mismatch_rest}
+xm1p a1n g1p s1 s1 sg13_lv_pmos w=640u l=0.26u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u mm_ok={mismatch_pairs} ; 280 uA a side at 0.44 uA/um, gm/ID near 22, a longer pair loads the detector too much
+xm1n a1p g1n s1 s1 sg13_lv_pmos w=640u l=0.26u ng=64 as=124.6p ad=121.6p ps=684.9u pd=664.3u mm_ok={mismatch_pairs}
+xn1p g1p a1p cap_cmim w=14u l=14u mm_ok={mismatch_rest} ; 0.3 pF cancels the gate-drain overlap of the opposite device, which would load the detector
+xn1n g1n a1n cap_cmim w=14u l=14u mm_ok={mismatch_rest}
+xr1p a1p vss vss rppd w=2u l=15.5u mm_ok={mismatch_rest} ; 2 kohm, 0.56 V at 280 uA, which leaves the pair 130 mV at fast
+xr1n a1n vss vss rppd w=2u l=15.5u mm_ok={mismatch_rest}
+xc1p a1p x2p cap_cmim w=23u l=23u mm_ok={mismatch_rest} ; 0.79 pF, about as much as 2 kohm settles in the auto-zero window
+xc1n a1n x2n cap_cmim w=23u l=23u mm_ok={mismatch_rest}
 xk2d x2p azx x2n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch_switches} ; across the pair, so its charge splits evenly
 xk2p x2p azx vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches} ; common mode only, small for little charge
 xk2n x2n azx vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches}
 
 * STAGE 2
-xm2p a2n x2p s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=14p ad=13.6p ps=89u pd=86u mm_ok={mismatch_pairs} ; 100 uA a side at gm/ID near 16, small input for the divider
-xm2n a2p x2n s2 s2 sg13_lv_pmos w=80u l=0.26u ng=16 as=14p ad=13.6p ps=89u pd=86u mm_ok={mismatch_pairs}
-xn2p x2p a2p cap_cmim w=5.2u l=5.2u mm_ok={mismatch_rest} ; 40 fF cancels the gate-drain overlap of the opposite device
-xn2n x2n a2n cap_cmim w=5.2u l=5.2u mm_ok={mismatch_rest}
+xm2p a2n x2p s2 s2 sg13_lv_pmos w=160u l=0.26u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u mm_ok={mismatch_pairs} ; 100 uA a side at 0.63 uA/um, gm/ID near 20
+xm2n a2p x2n s2 s2 sg13_lv_pmos w=160u l=0.26u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u mm_ok={mismatch_pairs}
+xn2p x2p a2p cap_cmim w=8.7u l=8.7u mm_ok={mismatch_rest} ; 0.11 pF, a little over the opposite gate-drain overlap, which sets the divider near 1 at tt
+xn2n x2n a2n cap_cmim w=8.7u l=8.7u mm_ok={mismatch_rest}
 xr2p a2p vss vss rppd w=1u l=23.1u mm_ok={mismatch_rest} ; 6 kohm, 0.6 V at 100 uA
 xr2n a2n vss vss rppd w=1u l=23.1u mm_ok={mismatch_rest}
-xc2p a2p lp cap_cmim w=17.3u l=17.3u mm_ok={mismatch_rest} ; 0.45 pF, six times the latch input
-xc2n a2n ln cap_cmim w=17.3u l=17.3u mm_ok={mismatch_rest}
+xc2p a2p lp cap_cmim w=22u l=22u mm_ok={mismatch_rest} ; 0.73 pF, over ten times the latch input, and it divides the kickback
+xc2n a2n ln cap_cmim w=22u l=22u mm_ok={mismatch_rest}
 xkld lp azl ln vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok={mismatch_switches} ; across the pair
 xklp lp azl vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches} ; common mode only
 xkln ln azl vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u mm_ok={mismatch_switches}
 .ends
 
 * STRONGARM LATCH
-* Fires while lckb is low. sab falls when lp is above ln, sbb when ln is above lp.
+* Fires while lckb is low. sbb falls when lp is above ln, sab when ln is above lp.
 .subckt wacod_comparator_latch vdd vss lp ln lckb sab sbb mismatch=1
-xmt t lckb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=9.0p ad=9.0p ps=60u pd=50u mm_ok={mismatch} ; three times the input pair's width
-xma1 xa lp t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch} ; 16 um2 a side for 0.8 mV, two devices average the length mismatch
-xma2 xa lp t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch}
-xmb1 xb ln t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch}
-xmb2 xb ln t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=3.0p ad=2.7p ps=19.4u pd=10.8u mm_ok={mismatch}
-xmxa oa ob xa vdd sg13_lv_pmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok={mismatch} ; 2 um2, larger or longer regenerates too slowly
+xmt t lckb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u mm_ok={mismatch} ; three times the input pair's width
+xma1 xa lp t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u mm_ok={mismatch} ; 16 um2 a side, two devices average the length mismatch, a larger pair kicks back more charge
+xma2 xa lp t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u mm_ok={mismatch}
+xmb1 xb ln t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u mm_ok={mismatch}
+xmb2 xb ln t vdd sg13_lv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u mm_ok={mismatch}
+xmxa oa ob xa vdd sg13_lv_pmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok={mismatch} ; 2 um2, larger adds offset, not less
 xmxb ob oa xb vdd sg13_lv_pmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u mm_ok={mismatch}
 xmna oa ob vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch} ; 2 um2, larger or longer regenerates too slowly
 xmnb ob oa vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch}

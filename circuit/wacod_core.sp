@@ -7,8 +7,9 @@ xcomp vdd vss det_p det_n vcm pbias clk comp valid wacod_comparator
 xbuf tank bc out vbuf vss wacod_buffer
 
 * TRAP
-* series with the trap coil (0.25 nH, Q 8) to vss: resonant at 11.5 GHz
-xctrap tank trap cap_cmim w=22.3u l=22.3u
+* series with the trap coil (0.24 nH and 25 pH of route, Q 8) to vss: resonant near 11.7 GHz,
+* above mid-band, which balances slow at 12.5 GHz against fast at 10.5 GHz
+xctrap tank trap cap_cmim w=21.3u l=21.3u
 
 * WIRE LOADS (estimated, removed once drawn)
 cw_det_p det_p vss 5f

@@ -2,59 +2,71 @@
 .subckt wacod_detector vdd vss rf_p rf_n sense det_p det_n vcm idet g_p g_n rin_p rin_n
 
 * LIMITER BIAS
-* idet comes from the bias cell's PMOS mirror
-* 20 uA through an Nx=1 diode and 11 kohm: the diode's Vbe plus 0.22 V puts 0.15 V
-* across the tail resistor after the 66 mV lower Vbe of the 12x denser limiter devices
-xqlr idet idet ler vss npn13G2 Nx=1
-xrlr ler vss vss rppd w=0.5u l=20.6u
-xcbl idet vss cap_cmim w=20u l=20u
-* 650 ohm with the 45 fF coupling gives about 25 deg of lead at 11.5 GHz, which
-* takes back the limiter's own lag so that the ring follows the residual's amplitude axis
-xrlb1 idet lb1 vss rppd w=1u l=2.2u
-xrlb2 idet lb2 vss rppd w=1u l=2.2u
+* idet is PTAT over rppd, so the tail below, and the swing over the rppd loads, follow kT/q.
+* The limiter's bases sit at this diode's Vbe plus the 0.22 V drop, which puts about 0.12 V
+* across the tail resistor after the 100 mV lower Vbe of the limiter devices.
+xqlr idet idet ler vss npn13G2 Nx=1                           ; 20 uA, same emitter as the limiter devices
+xrlr ler vss vss rppd w=0.5u l=20.6u                          ; 10.9 kohm with its heads, 0.22 V at 20 uA
+xcbl idet vss cap_cmim w=20u l=20u                            ; 0.6 pF, holds the bias against the drive
+xrlb1 idet lb1 vss rppd w=0.5u l=5u                           ; 2.7 kohm, far above the base's input at fin
+xrlb2 idet lb2 vss rppd w=0.5u l=5u
 
 * LIMITER
-* 45 fF from the balun: the base's own capacitance makes a light divider, and 0.1 V
-* is enough to switch the pair
-xcl1 rf_p lb1 cap_cmim w=5.5u l=5.5u
-xcl2 rf_n lb2 cap_cmim w=5.5u l=5.5u
-* Nx=1 at 0.25 mA a side: ft near its peak, smallest collector load
-xql1 lo_n lb1 le vss npn13G2 Nx=1
+* The input network adds only 3 deg of lead, so that the drive's delay is the limiter's own and
+* can be matched by the residual path below.
+xcl1 rf_p lb1 cap_cmim w=8.2u l=8.2u                          ; 100 fF, most of the drive reaches the base
+xcl2 rf_n lb2 cap_cmim w=8.2u l=8.2u
+xql1 lo_n lb1 le vss npn13G2 Nx=1                             ; 0.75 mA a side at tt, ft near 380 GHz
 xql2 lo_p lb2 le vss npn13G2 Nx=1
-* 300 ohm tail, 0.5 mA
-xrlt le vss vss rppd w=1u l=1.1u
-* 500 ohm loads: 0.25 V a side into about 30 fF of ring gates
-xrll1 vdd lo_n vss rppd w=1u l=1.9u
-xrll2 vdd lo_p vss rppd w=1u l=1.9u
+xrlt le vss vss rppd w=2u l=0.4u                              ; 87 ohm with its heads, 1.5 mA at tt
+xrll1 vdd lo_n vss rppd w=1u l=1.45u                          ; 450 ohm with its heads, 0.63 V of swing at tt
+xrll2 vdd lo_p vss rppd w=1u l=1.45u
 
 * RING GATE BIAS
-* replica switch at vcm with about 2 uA: the ring's gates idle at its threshold
-xmrep vgb vgb vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrgb vdd vgb vss rhigh w=0.5u l=55u
-xcgb vgb vss cap_cmim w=10u l=10u
-xrg1 vgb g_p vss rhigh w=0.5u l=18u
-xrg2 vgb g_n vss rhigh w=0.5u l=18u
-xcg1 lo_p g_p cap_cmim w=11.5u l=11.5u
-xcg2 lo_n g_n cap_cmim w=11.5u l=11.5u
+* A replica switch at vcm sets the gates' idle level near threshold: about 50 mV above it at tt
+* and 30 mV below at slow, where the rail leaves no room higher. The limiter's swing carries the
+* gates 0.3 V past threshold at tt and 0.18 V at slow.
+xmrep vgb vgb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 20 uA at tt
+xrgb vdd vgb vss rhigh w=0.5u l=2.6u                          ; 7.1 kohm from the rail
+xcgb vgb vss cap_cmim w=10u l=10u                             ; 0.15 pF
+* The gates' mean level shifts when the drive turns on and moves the ring's feedthrough offset,
+* so it must recover well inside the first 24 ns.
+xrg1 vgb g_p vss rhigh w=0.5u l=1.85u                         ; 5 kohm, 1.6 ns with the coupling below
+xrg2 vgb g_n vss rhigh w=0.5u l=1.85u
+xcg1 lo_p g_p cap_cmim w=14.1u l=14.1u                        ; 300 fF, 13 times the ring's gates
+xcg2 lo_n g_n cap_cmim w=14.1u l=14.1u
+
+* RESIDUAL DELAY
+* Two RC sections from the sense node delay the residual by the limiter's own delay, so that the
+* two stay within a few degrees over the corners and the band. With the ring's load they cost
+* about a third of the residual at the ring's inputs.
+xrd1 sense sm vss rppd w=4u l=0.45u                           ; about 50 ohm with its heads
+xcd1 sm vss cap_cmim w=6.8u l=6.8u                            ; 70 fF
+xrd2 sm sd vss rppd w=4u l=0.45u
+xcd2 sd vss cap_cmim w=6.8u l=6.8u
+
+* LOW-PASSED SENSE
+* The second coupling capacitor sees the sense node through 1.3 ns, so that the drive's turn-on
+* step in sense DC reaches both ring inputs and leaves no differential step behind.
+xrlp sense slp vss rppd w=0.5u l=5u                           ; 2.7 kohm
+xclp slp vss cap_cmim w=18u l=18u                             ; 0.49 pF, -38 dB at 10.5 GHz
 
 * SENSE COUPLING
-* 1 pF across the sense resistor, ring inputs held at vcm by 100 kohm
-xcs1 sense rin_p cap_cmim w=25.8u l=25.8u
-xcs2 vss rin_n cap_cmim w=25.8u l=25.8u
-xrin1 vcm rin_p vss rhigh w=0.5u l=37u
-xrin2 vcm rin_n vss rhigh w=0.5u l=37u
+xcs1 sd rin_p cap_cmim w=25.8u l=25.8u                        ; 1 pF, 14 ohm at 11.5 GHz
+xcs2 slp rin_n cap_cmim w=25.8u l=25.8u
+xrin1 vcm rin_p vss rhigh w=0.5u l=7.4u                       ; 20 kohm, the ring's common mode recovers in tens of ns
+xrin2 vcm rin_n vss rhigh w=0.5u l=7.4u
 
 * RING
-* 4u x 0.13u: about 1 kohm on, 4 fF of gate a switch
-xmr1 rin_p g_p rout_p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmr2 rin_n g_p rout_n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmr3 rin_p g_n rout_n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmr4 rin_n g_n rout_p vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr1 rin_p g_p det_p vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u ; about 0.3 kohm a side averaged over the drive
+xmr2 rin_n g_p det_n vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u
+xmr3 rin_p g_n det_n vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u
+xmr4 rin_n g_n det_p vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u
 
 * LOW-PASS
-* 1.6 kohm and 1 pF a side: pole near 100 MHz
-xrf1 rout_p det_p vss rppd w=0.5u l=2.8u
-xrf2 rout_n det_n vss rppd w=0.5u l=2.8u
-xcf1 det_p vss cap_cmim w=25.8u l=25.8u
-xcf2 det_n vss cap_cmim w=25.8u l=25.8u
+* The switches alone make the filter's resistance, so that the comparator's input capacitance,
+* which adds to these, still lets the output settle between decisions. 2.8 pF a side brings
+* kT/C to 54 uV differential, and the comparator's input lowers it further.
+xcf1 det_p vss cap_cmim w=43.2u l=43.2u                       ; 2.8 pF
+xcf2 det_n vss cap_cmim w=43.2u l=43.2u
 .ends wacod_detector

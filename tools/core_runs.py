@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import concurrent.futures
+import math
 import os
 import pathlib
+import re
 import subprocess
 
 import numpy as np
@@ -77,7 +79,8 @@ tran 1p {stop_ns}n {start}n
 """
 
 
-def run(deck_text, name, folder, probes):
+def simulate(deck_text, name, folder):
+    """Run one deck in its folder and return its log's text; any ngspice error fails."""
     folder = pathlib.Path(folder)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
@@ -89,6 +92,39 @@ def run(deck_text, name, folder, probes):
     text = log.read_text()
     if done.returncode != 0 or "\nError" in text or "Simulation interrupted" in text:
         raise RunError(f"ngspice failed on {deck}; see {log}")
+    return text
+
+
+def with_corner(deck_text, header, netlist):
+    """A bench deck with the corner's models and the cells put in after its title line."""
+    title, _, body = deck_text.partition("\n")
+    if not title.strip() or not body.strip():
+        raise RunError("a deck needs a title line and a body")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def printed(text, names):
+    """The figures NAME = NUMBER that a deck echoed, for the names asked; a missing one fails."""
+    found = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*", line)
+        if match and match.group(1) in names:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise RunError(f"{match.group(1)} is not a number: {match.group(2)!r}") from None
+            if not math.isfinite(value):
+                raise RunError(f"{match.group(1)} is {value}")
+            found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise RunError(f"the deck printed no {', '.join(missing)}")
+    return found
+
+
+def run(deck_text, name, folder, probes):
+    folder = pathlib.Path(folder)
+    simulate(deck_text, name, folder)
     waves = {}
     for probe in probes:
         try:

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import sys
 
 import numpy as np
@@ -14,6 +15,8 @@ DISTANCE = 4
 DECISION_EDGES_NS = (25.0, 45.0, 65.0)   # the first edge, at 5 ns, comes before any auto-zero
 CLOCKED_STOP_NS = 70.0
 READ_AFTER_EDGE_NS = 2.0
+NOISE_DECKS = {"detector": core_runs.ROOT / "bench/detector_noise.sp",
+               "comparator": core_runs.ROOT / "bench/comparator_noise.sp"}
 
 
 def best_code_from_output(waves, fin):
@@ -39,6 +42,26 @@ def signed_margin_mv(time, det, wanted):
     if settled.size == 0:
         raise core_runs.RunError("no detector output before the first decision")
     return 1e3 * float(np.mean(settled)) * (1 if wanted else -1)
+
+
+def detector_step_mv(low_mv, high_mv):
+    """Detector output per code from the mean outputs DISTANCE steps below and above the best code."""
+    step = (low_mv - high_mv) / (2 * DISTANCE)
+    if step <= 0:
+        raise core_runs.RunError(f"detector output does not fall with the code ({step:.4g} mV a step)")
+    return step
+
+
+def noise_uv(detector, comparator):
+    """Detector and preamp noise at the decision, rms.
+
+    The comparator deck models the detector as a plain RC source; its share is taken out and the
+    detector deck's own figure put in its place.
+    """
+    own = comparator["noise_uv"] ** 2 - comparator["noise_source_uv"] ** 2
+    if own < 0:
+        raise core_runs.RunError("the comparator's source noise exceeds its total")
+    return math.sqrt(detector["noise_uv"] ** 2 + own)
 
 
 def main():
@@ -76,8 +99,24 @@ def main():
         wrong += sum(decision != wanted for decision in decisions(time, comp, vdd))
         time, det = waves[f"clocked_{code}"]["det"]
         margins.append((f"code {code}", signed_margin_mv(time, det, wanted)))
+    margin = search.worst(margins, "min")[1]
+    step = detector_step_mv(margins[0][1], -margins[1][1])
     print(f"wrong_decisions = {wrong}")
-    print(f"margin_mv = {search.worst(margins, 'min')[1]:.4f}")
+    print(f"margin_mv = {margin:.4f}")
+    print(f"detector_step_mv = {step:.4f}")
+
+    # NOISE AT THE DECISION
+    # ngspice devices are silent in transient: both figures are .noise estimates
+    figures = {}
+    for block, path in NOISE_DECKS.items():
+        deck = core_runs.with_corner(path.read_text(), header, netlist)
+        text = core_runs.simulate(deck, f"noise_{block}", folder)
+        names = ("noise_uv", "noise_source_uv") if block == "comparator" else ("noise_uv",)
+        figures[block] = core_runs.printed(text, names)
+    noise = noise_uv(figures["detector"], figures["comparator"])
+    print(f"noise_uv = {noise:.4f}")
+    print(f"noise_3sigma_steps = {3e-3 * noise / step:.4f}")
+    print(f"margin_steps = {margin / step:.4f}")
     return 0
 
 

@@ -97,3 +97,64 @@ transistor runs at tt unless said otherwise.
 - Failed: every core deck written by `tools/core_runs.py` stopped with "Cannot read environmental variable ROOT" once the decks shared `bench/harness.sp`.
 - Cause: the harness names its includes by `$ROOT`, which signoff sets for its own decks but which a bench's own ngspice call did not have.
 - Fix: `core_runs.run` passes ROOT to ngspice.
+
+## Detector ring starved
+- Failed: after the drive turned on, the detector output settled with a time constant of 35 ns at tt, 10.5 GHz and over 100 ns at slow, 12.5 GHz, so the bench read 0.048 mV a step at slow where the sense node moved 0.20 mV.
+- Cause: the ring's gates idled at a 2 uA replica near threshold and the limiter lifted them only 0.12 V.
+- Fix: a 20 uA replica, a 1.5 mA limiter with 0.63 V of swing over 450 ohm rppd loads, and 10 um switches. The gates reach 0.3 V past threshold at tt and 0.18 V at slow, and the output settles within 19 ns of a code change at every corner and band edge.
+
+## Detector phase parted at slow
+- Failed: -16.3 deg at slow, 12.5 GHz against +10.7 deg at tt, 12.5 GHz.
+- Cause: the limiter's lead network and its lag are both group delays, and they drift apart over the corners.
+- Fix: an input network with almost no delay, and two rppd and MIM sections that delay the residual between the sense node and the ring by the limiter's own delay. The bench reads 0.5 to 4.9 deg over the corners and band edges.
+
+## Detector turn-on step arrived differentially
+- Failed: 21.6 mV across the ring inputs at turn-on at slow, 5.8 mV still at 24 ns.
+- Cause: the second coupling capacitor went to vss, so the sense node's DC step reached one ring input only.
+- Fix: the second capacitor takes a 1.3 ns low-passed copy of the sense node.
+
+## Detector output drifted after turn-on
+- Failed: the output moved 0.8 step after the drive turned on, with the code held.
+- Cause: the gates' mean level shifts when the drive starts and recovered through 19 kohm and 300 fF, which moved the ring's feedthrough offset.
+- Fix: 5 kohm gate resistors.
+
+## Detector settling doubled by the comparator's input
+- Failed: at slow the output took 22.3 ns to settle after a code change, over the 19 ns available.
+- Cause: the comparator's wide stage-1 input pair adds its capacitance to the filter's, behind the filter resistor.
+- Fix: the filter resistor is gone and the ring's switches set the source resistance. Slow settles in 11.3 to 18.9 ns.
+
+## Comparator tails did not follow their reference
+- Failed: I times R of the stage-1 load moved +20 % at fast, where the reference moved +22 %, and left the stage-1 pair 113 mV of headroom.
+- Cause: the L = 0.26 um tail mirror ran its outputs at another drain voltage than its diode.
+- Fix: the tail mirror at L = 1 um.
+
+## Comparator amplify phase not settled
+- Failed: with a 1120u/0.5u stage-1 pair, stage 1 reached 73 % of its final output by the decision.
+- Cause: the pair's gate and Miller capacitance loaded the detector's output.
+- Fix: a 640u/0.26u pair with cross-coupled neutralisation capacitors.
+
+## Larger latch pair raised the offset
+- Failed: a 32 um2 latch pair with integration capacitors matched better alone (1.7 against 3.7 mV) but raised the offset referred to the input to about 40 uV and left 6 to 8 trials undecided at slow.
+- Cause: kickback. The latch's tail node jumps about 0.58 V when it fires, and the larger pair dumps more channel charge onto the floating lp and ln.
+- Fix: the smaller latch pair kept, behind a 0.73 pF stage-2 storage capacitor that divides that charge down.
+
+## Comparator noise deck read the wrong gain
+- Failed: the .noise deck read a gain of 46 instead of 72, and did not converge at slow.
+- Cause: at the operating point, gate leakage pulled the floating stage-2 inputs 354 mV off vcm.
+- Fix: 10 Mohm from those nodes to vcm in the deck, which act only below 20 kHz.
+
+## Pair's bases left open in the drawing
+- Failed: LVS reported "port b1 lacks 1 npn13g2 base".
+- Cause: a Metal1 extension of the npn13G2 base bar across the device's p+ ring left the base unconnected in Magic's netlist.
+- Fix: Via1 on the base bar and a Metal2 route out, 0.25 um below the emitter plate.
+
+## Drawing rules met on the first layout
+- Via arrays at 0.41 um pitch failed V1.b1 to V4.b1, because arrays over 3 by 3 need 0.29 um between cuts. The pitch is 0.48 um.
+- Extra rsil contact bars at 0.34 um pitch failed CntB.b. The pitch is 0.44 um.
+- The damping rppd 0.27 um from the npn's pSD failed pSD.b and EXTB.c. It moved 1 um out.
+- DAC rows without a substrate tap failed LU.b, and the PMOS column with one ntap failed LU.a. Each row has 3 ptaps, and an ntap sits every other row.
+- A 0.46 x 0.3 um Metal2 pad failed M2.d, and 5 to 30 nm steps between pads and wires failed M2.b to M4.b. Upper pads are at least 0.4 x 0.4 um with widths matched to their wires.
+
+## Schematic blocks beside the drawn core
+- Failed: with bias, comparator and buffer listed as cells with `layout = ""` in `signoff/wacod_rfcore.toml`, the detector row was "not measured".
+- Fix: that configuration carries them through `[spice] include`.
