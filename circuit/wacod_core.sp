@@ -12,6 +12,10 @@ xbuf tank bc out vbuf vss wacod_buffer
 xctrap tank trap cap_cmim w=21.3u l=21.3u
 
 * WIRE LOADS (estimated, removed once drawn)
+* The drawn core's own nets carry none: its extraction measures them. The tank's estimate moved
+* here, and the sense node (15 ohm) and the DAC's steering nodes (DC behind 5 kohm) lost theirs,
+* where a few fF change nothing.
+cw_tank tank vss 8f
 cw_det_p det_p vss 5f
 cw_det_n det_n vss 5f
 cw_vcm vcm vss 5f

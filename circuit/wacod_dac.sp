@@ -64,8 +64,4 @@ xid5 d5 e5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.2p ad=0.2p ps=1.88u pd=
 * its own drop (up to 90 mV) is on the DAC side and moves no base voltage
 xrip op b1 vss rppd w=0.5u l=9.3u
 xrin on b2 vss rppd w=0.5u l=9.3u
-
-* WIRE LOADS (estimated, removed once drawn)
-cw_op op vss 5f
-cw_on on vss 5f
 .ends wacod_dac

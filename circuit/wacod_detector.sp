@@ -18,7 +18,7 @@ xcl1 rf_p lb1 cap_cmim w=8.2u l=8.2u                          ; 100 fF, most of 
 xcl2 rf_n lb2 cap_cmim w=8.2u l=8.2u
 xql1 lo_n lb1 le vss npn13G2 Nx=1                             ; 0.75 mA a side at tt, ft near 380 GHz
 xql2 lo_p lb2 le vss npn13G2 Nx=1
-xrlt le vss vss rppd w=2u l=0.4u                              ; 87 ohm with its heads, 1.5 mA at tt
+xrlt le vss vss rppd w=2.3u l=0.5u                            ; 87 ohm with its heads, 1.5 mA at tt, at the kit's shortest rppd
 xrll1 vdd lo_n vss rppd w=1u l=1.45u                          ; 450 ohm with its heads, 0.63 V of swing at tt
 xrll2 vdd lo_p vss rppd w=1u l=1.45u
 
@@ -40,9 +40,9 @@ xcg2 lo_n g_n cap_cmim w=14.1u l=14.1u
 * Two RC sections from the sense node delay the residual by the limiter's own delay, so that the
 * two stay within a few degrees over the corners and the band. With the ring's load they cost
 * about a third of the residual at the ring's inputs.
-xrd1 sense sm vss rppd w=4u l=0.45u                           ; about 50 ohm with its heads
+xrd1 sense sm vss rppd w=4.28u l=0.5u                         ; about 47 ohm with its heads, at the kit's shortest rppd
 xcd1 sm vss cap_cmim w=6.8u l=6.8u                            ; 70 fF
-xrd2 sm sd vss rppd w=4u l=0.45u
+xrd2 sm sd vss rppd w=4.28u l=0.5u
 xcd2 sd vss cap_cmim w=6.8u l=6.8u
 
 * LOW-PASSED SENSE

@@ -19,8 +19,4 @@ xrs sense vss vss rsil w=4u l=8u
 xct tank vss cap_cmim w=14u l=14u
 * about 350 ohm across the tank lowers its Q so that 21 to 25 GHz stay within 4 dB
 xrt tank vdd vss rppd w=1u l=1.2u
-
-* WIRE LOADS (estimated, removed once drawn)
-cw_tank tank vss 8f
-cw_sense sense vss 4f
 .ends wacod_pair

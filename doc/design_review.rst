@@ -99,3 +99,102 @@ named; the balun phase comparison is a short core run of its own.
        -2 deg, so the default +2 deg is the worse sign there and ``whole`` runs it. The other
        corners and band edges are not compared yet
      - ``tests/test_balun.py``; pending (balun phase sign at the corners)
+
+Corners and mismatch
+--------------------
+
+The sign-off run of commit ef29a3e met the rows at tt and missed them at the corners. Its causes,
+found by block runs and short core runs at fixed codes, and the five faults that a review of the
+revised plan found, are below with the run that now covers each. Figures are schematic, from the
+runs named in the README and in ``doc/failures.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The search ends at code 42 or 43 at every corner while the best code moves from 41 to 48;
+       at slow, 12.5 GHz it ended six codes low (44.25 dB where the best code gives 50.3 dB)
+     - serious
+     - each block gets a reference that tracks its own figure (below), the detector is driven
+       and phased anew, the comparator decides right at fast
+     - ``whole`` at every corner and band edge (rows rejection, improvement); ``sign`` prints
+       the best code and the output fundamental per code (out_step_uv)
+   * - Detector ring starved: gates near threshold, output time constant 35 ns at tt and over
+       100 ns at slow, gain read before it settled
+     - serious
+     - 20 uA replica, 1.5 mA limiter with 0.63 V of swing, 10 um switches
+     - ``detector`` bench, settle_ns (at most 18.9 ns, slow) and mv_per_step read 22 ns after
+       the code change
+   * - Detector phase parts at slow: -16.3 deg at slow, 12.5 GHz
+     - serious
+     - the residual is delayed by two rppd and MIM sections that track the limiter's loads
+     - ``detector`` bench, row detector_phase at every corner and band edge
+   * - Detector offset at slow: the drive's turn-on step reached one ring input only
+     - serious
+     - the second coupling capacitor takes a low-passed copy of the sense node
+     - ``sign`` bench margin at slow
+   * - Comparator collapses at fast: the bias gave it 1.9 times its current and the preamp
+       outputs rose to their tails
+     - serious
+     - comparator tails from a flat reference (delta-Vbe over rsil) through an L = 1 um mirror,
+       so I times R of the rppd loads moves about 15 % over the corners; the bench takes its bias
+       from ``wacod_bias`` and its inputs at vcm behind the detector's impedance
+     - ``comparator`` bench at tt, slow and fast (wrong_decisions, headroom1_mv)
+   * - Comparator offset 0.187 mV at 3 sigma, preamp gain 61
+     - serious
+     - larger stage-1 pair with neutralisation, storage 0.79 and 0.73 pF, dividers 1.00 and
+       0.94 at tt, gain near 80
+     - row comparator_offset; ``make comparator-split`` splits it by part
+   * - One reference for every block moved 2.3 times over the corners
+     - serious
+     - three references: the beta multiplier for the pair replica, a PTAT cell (delta-Vbe over
+       rppd) for the DAC unit and limiter, a flat cell (delta-Vbe over rsil) for the comparator
+       and the buffer replica, each with its own start-up
+     - ``startup`` bench prints each reference and takes the slowest settling
+   * - RF floor leaves no room for search error (47.8 dB at fast, 10.5 GHz)
+     - serious
+     - coils retuned for the route inductance, trap near 11.7 GHz, high-pass tap into the
+       buffer and a 0.17 pF output coupling; at least 51.1 dB at the best code at every corner
+       and band edge in short core runs
+     - ``make balun-sign`` (floor_db, gain_db, collector_peak_v); rows rejection and gain
+   * - Route inductance missing from the benches
+     - serious
+     - ``bench/harness.sp`` holds the drive, balun, coils, 30 pH (tank, load) and 25 pH (trap)
+       of route and the load for every deck and core run
+     - every bench
+   * - Operating points failed at slow in the command benches
+     - minor
+     - the comparator carries its own start-up state inside its subcircuit
+     - ``dac`` and ``detector`` at slow
+   * - CPU: 60 minutes for the sign-off run
+     - serious
+     - reltol 1e-3 (compared with 1e-4 in the README, section Run times), fewer comparator trials
+     - run times in the CI log
+   * - Noise missing from the search budget (82 uV rms)
+     - serious
+     - filter at 2.8 pF a side; the sign bench prints the detector and preamp noise in steps
+       beside its margin. Not met: 75.6 uV rms at tt, 3 sigma 2.09 steps against a margin of
+       1.99 steps
+     - ``sign`` bench (noise_uv, noise_3sigma_steps, margin_steps); pending
+   * - Comparator gain target unbuildable with two resistively loaded stages
+     - serious
+     - dividers raised with larger storage capacitors and neutralisation; gain about 80 at tt
+       and 21 at fast
+     - ``comparator`` bench prints both stages' gain and divider
+   * - Detector phase read at the wrong node
+     - serious
+     - the bench reads the gate drive against the residual's change at the ring's inputs
+     - ``detector`` bench; ``make detector-check`` reverses the balun's phase error
+   * - Sense-path ohms that a capacitance-only extraction never sees
+     - serious
+     - via and contact arrays counted by hand beside the resistor (0.44 ohm, 2.7 % of Rs)
+     - ``make sense-ohms`` (0.60 ohm on the pair drawn alone; the whole core once the detector
+       is drawn)
+   * - CPU counted on whole runs alone
+     - serious
+     - the plan's CPU table; faults aimed at the dac bench and the layout's DRC
+     - run times in the CI log

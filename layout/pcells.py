@@ -25,6 +25,25 @@ VARIANTS = {
     "pmos_inv": ("pmos", {"w": "0.6u", "l": "0.13u", "ng": "1"}),
     "cmim_hold": ("cmim", {"w": "18u", "l": "18u"}),
     "rppd_iso": ("rppd", {"w": "0.5u", "l": "9.3u"}),
+    # DETECTOR
+    "npn_nx1": ("npn13G2", {"Nx": 1}),
+    "rppd_bias": ("rppd", {"w": "0.5u", "l": "20.6u"}),
+    "rppd_feed": ("rppd", {"w": "0.5u", "l": "5u"}),
+    # SalBlock is at least 0.5 um long (Rppd.e): the tail and delay resistors keep their ohms at that length
+    "rppd_tail": ("rppd", {"w": "2.3u", "l": "0.5u"}),
+    "rppd_load": ("rppd", {"w": "1u", "l": "1.45u"}),
+    "rppd_delay": ("rppd", {"w": "4.28u", "l": "0.5u"}),
+    "rhigh_rail": ("rhigh", {"w": "0.5u", "l": "2.6u"}),
+    "rhigh_gate": ("rhigh", {"w": "0.5u", "l": "1.85u"}),
+    "rhigh_ring": ("rhigh", {"w": "0.5u", "l": "7.4u"}),
+    "nmos_ring": ("nmos", {"w": "10u", "l": "0.13u", "ng": "2"}),
+    "cmim_bias": ("cmim", {"w": "20u", "l": "20u"}),
+    "cmim_input": ("cmim", {"w": "8.2u", "l": "8.2u"}),
+    "cmim_gate_bias": ("cmim", {"w": "10u", "l": "10u"}),
+    "cmim_gate": ("cmim", {"w": "14.1u", "l": "14.1u"}),
+    "cmim_delay": ("cmim", {"w": "6.8u", "l": "6.8u"}),
+    "cmim_sense": ("cmim", {"w": "25.8u", "l": "25.8u"}),
+    "cmim_filter": ("cmim", {"w": "43.2u", "l": "43.2u"}),
 }
 
 

@@ -417,9 +417,236 @@ def draw_dac(drawing):
     drawing.pin("idac", 2, TRUNK_X + 2.0, -0.6)
 
 
+# DETECTOR
+# Devices in one row below a channel of Metal3 tracks, one track a net; the capacitors in one
+# row above it. Device pins rise to their tracks on Metal2, capacitor plates drop on Metal4.
+# Each group sits under or beside its own capacitors, and the ring's four switches share one layout.
+# vss tracks between the pairs keep each net of a pair beside the same neighbours
+NETS = ["vss", "vdd", "sense", "sm", "sd", "slp", "rin_p", "rin_n", "vcm", "vss", "det_p", "det_n", "vss",
+        "g_p", "vss", "g_n", "vss", "vgb", "lo_p", "lo_n", "le", "vss", "lb1", "vss", "lb2", "vss",
+        "idet", "ler", "rf_p", "rf_n"]
+TRACK_Y = 1.0
+TRACK_PITCH = 0.8
+CAP_Y = 25.0
+DEVICE_TOP = -1.0
+RPPD_HEAD = (0.13, 0.43)
+RHIGH_HEAD = (0.15, 0.41)
+
+
+class Channel:
+    def __init__(self, drawing):
+        self.drawing = drawing
+        self.reach = {}
+
+    def y(self, net):
+        return TRACK_Y + TRACK_PITCH * NETS.index(net) + 0.2
+
+    def touch(self, net, x):
+        low, high = self.reach.get(net, (x, x))
+        self.reach[net] = (min(low, x), max(high, x))
+
+    def rise(self, net, x, y):
+        """Metal2 from (x, y) up to the track of net."""
+        self.drawing.metal(2, x - 0.2, y - 0.2, x + 0.2, self.y(net))
+        self.drawing.stack(x, self.y(net), 2, 3)
+        self.touch(net, x)
+
+    def drop(self, net, x, y):
+        """Metal4 from (x, y) down to the track of net."""
+        self.drawing.metal(4, x - 0.2, self.y(net), x + 0.2, y + 0.2)
+        self.drawing.stack(x, self.y(net), 3, 4)
+        self.touch(net, x)
+
+    def draw(self):
+        for net, (low, high) in self.reach.items():
+            self.drawing.metal(3, low - 0.2, self.y(net) - 0.2, high + 0.2, self.y(net) + 0.2)
+
+        # SHIELDS: each spans its neighbours and joins the first vss track on Metal4 at the left
+        shields = [index for index, net in enumerate(NETS) if net == "vss"][1:]
+        for index in shields:
+            y = TRACK_Y + TRACK_PITCH * index + 0.2
+            low = min(self.reach[NETS[index - 1]][0], self.reach[NETS[index + 1]][0], -2.0)
+            high = max(self.reach[NETS[index - 1]][1], self.reach[NETS[index + 1]][1])
+            self.drawing.metal(3, low - 0.2, y - 0.2, high + 0.2, y + 0.2)
+            self.drawing.stack(-2.0, y, 3, 4)
+        self.drawing.stack(-2.0, self.y("vss"), 3, 4)
+        self.drawing.metal(4, -2.2, self.y("vss"), -1.8, TRACK_Y + TRACK_PITCH * shields[-1] + 0.2)
+
+
+def resistor(drawing, channel, name, x, width, length, head, lower, upper):
+    """A vertical resistor whose top sits at DEVICE_TOP; returns the x after it."""
+    y = DEVICE_TOP - length - head[1]
+    drawing.place(name, x, y)
+    for v0, v1, left in ((-head[1], -head[0], x - 1.0), (length + head[0], length + head[1], x + 0.02)):
+        drawing.cuts(1, x + 0.02, y + v0, x + width - 0.02, y + v1, margin=0.04)
+        drawing.metal(2, left, y + v0, x + width - 0.02, y + v1)
+    channel.rise(lower, x - 0.8, y - head[1] + 0.2)
+    channel.rise(upper, x + width / 2, y + length + head[0] + 0.2)
+    return x + width + 2.0
+
+
+def npn(drawing, channel, x, mirror, collector, base, emitter):
+    """An npn13G2 Nx=1: emitter out to one side, base to the other, collector straight up."""
+    y = DEVICE_TOP - 4.8
+    frame = drawing.place("npn_nx1", x, y, mirror=mirror)
+    drawing.metal(1, *frame.rect(-0.2, 1.01, 0.2, 4.4))
+    drawing.cuts(1, *frame.rect(-0.2, 4.0, 0.2, 4.4))
+    drawing.metal(1, *frame.rect(0.975, -1.26, 2.7, -1.02))
+    drawing.metal(1, *frame.rect(2.3, -1.34, 2.7, -0.94))
+    drawing.cuts(1, *frame.rect(2.3, -1.34, 2.7, -0.94))
+    drawing.metal(2, *frame.rect(-2.7, -0.785, -0.925, 0.77))
+    channel.rise(collector, *frame.point(0.0, 4.2))
+    channel.rise(base, *frame.point(2.5, -1.14))
+    channel.rise(emitter, *frame.point(-2.5, -0.585))
+    return frame
+
+
+def tap(drawing, channel, x):
+    y = DEVICE_TOP - 0.8
+    drawing.place("ptap", x, y)
+    drawing.cuts(1, x + 0.14, y + 0.09, x + 0.64, y + 0.69)
+    channel.rise("vss", x + 0.39, y + 0.39)
+    return x + 2.0
+
+
+def ring_switch(drawing, channel, x, gate, drain, source):
+    """A 10u ng=2 switch: source strips outside joined above, drain strip in the middle, gate below."""
+    y = DEVICE_TOP - 5.5
+    drawing.place("nmos_ring", x, y)
+    for u in (0.34, 0.85):
+        drawing.box(POLY, x + u, y - 0.75, x + u + 0.13, y - 0.17)
+    drawing.box(POLY, x + 0.34, y - 0.75, x + 0.98, y - 0.45)
+    drawing.box(CONT, x + 0.58, y - 0.68, x + 0.74, y - 0.52)
+    drawing.metal(1, x - 0.8, y - 0.75, x + 0.98, y - 0.45)
+    drawing.cuts(1, x - 0.8, y - 0.75, x - 0.4, y - 0.45, margin=0.05)
+    channel.rise(gate, x - 0.6, y - 0.6)
+    for u in (0.07, 1.09):
+        drawing.metal(1, x + u, y + 5.0, x + u + 0.16, y + 5.5)
+    drawing.metal(1, x + 0.07, y + 5.2, x + 2.0, y + 5.5)
+    drawing.cuts(1, x + 1.6, y + 5.2, x + 2.0, y + 5.5, margin=0.05)
+    channel.rise(source, x + 1.8, y + 5.35)
+    drawing.metal(1, x + 0.51, y + 2.3, x + 0.81, y + 2.7)
+    drawing.cuts(1, x + 0.51, y + 2.3, x + 0.81, y + 2.7, margin=0.05)
+    channel.rise(drain, x + 0.66, y + 2.5)
+    return x + 4.0
+
+
+def replica(drawing, channel, x):
+    """Diode-connected replica switch: drain and gate to vgb, source to vcm."""
+    y = DEVICE_TOP - 1.75
+    drawing.place("nmos_step4", x, y)
+    drawing.box(POLY, x + 0.34, y + 1.17, x + 0.47, y + 1.75)
+    drawing.box(POLY, x + 0.34, y + 1.45, x + 0.64, y + 1.75)
+    drawing.box(CONT, x + 0.41, y + 1.52, x + 0.57, y + 1.68)
+    drawing.metal(1, x + 0.34, y + 1.45, x + 0.74, y + 1.75)
+    drawing.metal(1, x + 0.58, y + 1.0, x + 0.74, y + 1.75)
+    drawing.cuts(1, x + 0.34, y + 1.45, x + 0.74, y + 1.75, margin=0.05)
+    channel.rise("vgb", x + 0.49, y + 1.6)
+    drawing.metal(1, x - 0.8, y - 0.05, x + 0.23, y + 0.35)
+    drawing.cuts(1, x - 0.8, y - 0.05, x - 0.4, y + 0.35, margin=0.05)
+    channel.rise("vcm", x - 0.6, y + 0.15)
+    return x + 3.0
+
+
+def capacitor(drawing, channel, name, x, size, top, bottom):
+    """A MIM whose top plate comes out on TopMetal1 to a Metal5 island below its bottom left corner."""
+    y = CAP_Y
+    drawing.place(name, x, y)
+    drawing.box(METAL[6], x + 0.6, y - 3.05, x + 2.35, y + 1.5)
+    island = (x + 0.65, y - 3.0, x + 1.85, y - 1.8)
+    drawing.metal(5, *island)
+    drawing.metal(4, *island)
+    drawing.box(VIA[5], x + 1.04, y - 2.61, x + 1.46, y - 2.19)
+    drawing.cuts(4, *island)
+    channel.drop(top, x + 1.25, y - 2.4)
+    # bottom plate through a Metal5 tab at its lower right corner
+    tab = (x + size - 1.5, y - 1.6, x + size + 0.6, y - 0.5)
+    drawing.metal(5, *tab)
+    drawing.metal(4, *tab)
+    drawing.cuts(4, *tab)
+    channel.drop(bottom, x + size - 0.9, y - 1.2)
+    return x + size + 4.0
+
+
+def draw_detector(drawing):
+    channel = Channel(drawing)
+
+    # DELAY AND SENSE COUPLING
+    x = 0.0
+    x = capacitor(drawing, channel, "cmim_hold", x, 18.0, "slp", "vss")
+    x = capacitor(drawing, channel, "cmim_delay", x, 6.8, "sm", "vss")
+    x = capacitor(drawing, channel, "cmim_delay", x, 6.8, "sd", "vss")
+    x = capacitor(drawing, channel, "cmim_sense", x, 25.8, "sd", "rin_p")
+    x = capacitor(drawing, channel, "cmim_sense", x, 25.8, "slp", "rin_n")
+    ring_x = x
+    x = 1.0
+    x = tap(drawing, channel, x)
+    x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "sense", "slp")
+    x = resistor(drawing, channel, "rppd_delay", x, 4.28, 0.5, RPPD_HEAD, "sense", "sm")
+    x = resistor(drawing, channel, "rppd_delay", x, 4.28, 0.5, RPPD_HEAD, "sm", "sd")
+    x = resistor(drawing, channel, "rhigh_ring", x, 0.5, 7.4, RHIGH_HEAD, "vcm", "rin_p")
+    x = resistor(drawing, channel, "rhigh_ring", x, 0.5, 7.4, RHIGH_HEAD, "vcm", "rin_n")
+    x = tap(drawing, channel, x)
+
+    # GATE BIAS
+    x = replica(drawing, channel, x + 1.0)
+    x = resistor(drawing, channel, "rhigh_rail", x, 0.5, 2.6, RHIGH_HEAD, "vgb", "vdd")
+    x = tap(drawing, channel, x)
+
+    # RING
+    # g_n's switches first, as its capacitor comes first
+    x = max(x, ring_x - 4.0)
+    for gate, drain, source in (("g_n", "rin_p", "det_n"), ("g_n", "rin_n", "det_p"),
+                                ("g_p", "rin_p", "det_p"), ("g_p", "rin_n", "det_n")):
+        x = ring_switch(drawing, channel, x, gate, drain, source)
+    x = tap(drawing, channel, x)
+    x = resistor(drawing, channel, "rhigh_gate", x + 1.0, 0.5, 1.85, RHIGH_HEAD, "g_p", "vgb")
+    x = resistor(drawing, channel, "rhigh_gate", x, 0.5, 1.85, RHIGH_HEAD, "g_n", "vgb")
+
+    # LIMITER
+    # the gate capacitors sit over the pair, lo_n's to the left of lo_p's
+    x = tap(drawing, channel, x)
+    x = resistor(drawing, channel, "rppd_load", x + 1.0, 1.0, 1.45, RPPD_HEAD, "lo_n", "vdd")
+    npn(drawing, channel, x + 3.5, False, "lo_n", "lb1", "le")
+    npn(drawing, channel, x + 11.5, True, "lo_p", "lb2", "le")
+    x = resistor(drawing, channel, "rppd_load", x + 16.5, 1.0, 1.45, RPPD_HEAD, "lo_p", "vdd")
+    x = tap(drawing, channel, x)
+    x = resistor(drawing, channel, "rppd_tail", x + 1.0, 2.3, 0.5, RPPD_HEAD, "vss", "le")
+    x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "lb1", "idet")
+    x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "lb2", "idet")
+    npn(drawing, channel, x + 3.5, False, "idet", "idet", "ler")
+    x += 8.0
+    x = tap(drawing, channel, x)
+    x = resistor(drawing, channel, "rppd_bias", x + 1.0, 0.5, 20.6, RPPD_HEAD, "vss", "ler")
+    tap(drawing, channel, x)
+
+    # CAPACITORS OF THE GATES, LIMITER AND FILTER
+    x = ring_x
+    x = capacitor(drawing, channel, "cmim_gate_bias", x, 10.0, "vgb", "vss")
+    x = capacitor(drawing, channel, "cmim_gate", x, 14.1, "lo_n", "g_n")
+    x = capacitor(drawing, channel, "cmim_gate", x, 14.1, "lo_p", "g_p")
+    x = capacitor(drawing, channel, "cmim_input", x, 8.2, "rf_p", "lb1")
+    x = capacitor(drawing, channel, "cmim_input", x, 8.2, "rf_n", "lb2")
+    x = capacitor(drawing, channel, "cmim_bias", x, 20.0, "idet", "vss")
+    x = capacitor(drawing, channel, "cmim_filter", x, 43.2, "det_p", "vss")
+    capacitor(drawing, channel, "cmim_filter", x, 43.2, "det_n", "vss")
+
+    # PORTS at the left ends of their tracks; vss, vdd and sense continue left in the core
+    for net in ("vss", "vdd", "sense"):
+        channel.touch(net, -3.0)
+    for net in ("vss", "vdd", "sense", "rf_p", "rf_n", "det_p", "det_n", "vcm", "idet",
+                "g_p", "g_n", "rin_p", "rin_n"):
+        low, high = channel.reach[net]
+        drawing.pin(net, 3, low, channel.y(net))
+    channel.draw()
+    return {net: (-3.0, channel.y(net)) for net in ("vss", "vdd", "sense")}
+
+
 # RF CORE
 DAC_X = -75.0
 DAC_LABELS = ["vdd", "idac"] + [f"c{bit}" for bit in range(6)]
+DET_X = 22.0
+DET_LABELS = ["rf_p", "rf_n", "det_p", "det_n", "vcm", "idet", "g_p", "g_n", "rin_p", "rin_n"]
 
 
 def draw_rfcore(drawing):
@@ -452,12 +679,31 @@ def draw_rfcore(drawing):
     drawing.stack(12.2, 4.48, 2, 3)
     drawing.metal(2, 10.5, 4.28, 12.4, 4.68)
 
+    # DETECTOR: sense, vdd and vss on Metal4 up to the left ends of their tracks
+    detector = drawing.part("wacod_rfcore_det")
+    ends = draw_detector(detector)
+    drawing.add(detector, DET_X, 0.0, labels=DET_LABELS)
+    drawing.pin("sense", 2, 0.0, -2.0)
+    sense_x, vdd_x, vss_x = 15.0, 16.0, 17.0
+    drawing.stack(5.5, 0.0, 2, 4)
+    drawing.metal(4, 5.3, -0.2, sense_x + 0.2, 0.2)
+    drawing.stack(12.2, -5.2, 3, 4)
+    drawing.metal(4, 12.0, -5.4, vdd_x + 0.2, -5.0)
+    drawing.stack(ground[2] - 0.5, ground[1] + 0.5, 1, 2)
+    drawing.metal(2, ground[2] - 0.7, ground[1] + 0.3, vss_x + 0.2, ground[1] + 0.7)
+    drawing.stack(vss_x, ground[1] + 0.5, 2, 4)
+    for x, (low, y), bottom in ((sense_x, ends["sense"], 0.0), (vdd_x, ends["vdd"], -5.2),
+                                (vss_x, ends["vss"], ground[1] + 0.5)):
+        drawing.metal(4, x - 0.2, bottom - 0.2, x + 0.2, y + 0.2)
+        drawing.stack(x, y, 3, 4)
+        drawing.metal(3, x - 0.2, y - 0.2, DET_X + low, y + 0.2)
+
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--pcells", default="build/layout/pcells")
     parser.add_argument("--out", default="build/layout/wacod_rfcore.gds")
-    parser.add_argument("--part", default="rfcore", choices=["rfcore", "pair", "dac"])
+    parser.add_argument("--part", default="rfcore", choices=["rfcore", "pair", "dac", "detector"])
     arguments = parser.parse_args()
 
     name = "wacod_rfcore" if arguments.part == "rfcore" else "wacod_" + arguments.part
@@ -468,6 +714,8 @@ def main():
         draw_pair(drawing, labels=True)
     elif arguments.part == "dac":
         draw_dac(drawing)
+    elif arguments.part == "detector":
+        draw_detector(drawing)
 
     pathlib.Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     drawing.library.write_gds(arguments.out)

@@ -1,5 +1,5 @@
 # CROSSINGS
-# Each block's shortest bench at the crossings of mk/crossings.toml, four runs at a time. Every
+# Each block's shortest bench at the crossings of mk/crossings.toml, three runs at a time. Every
 # run gets a configuration of its own, since signoff empties a bench's folder when it starts it.
 # The summary lists each row's verdict, failures too.
 CROSSINGS_DIR := build/crossings
@@ -10,7 +10,7 @@ CROSSING_RUNS := startup:- dac:- comparator:- detector:10.5e9 detector:12.5e9 fl
 crossings: venv logic
 	@rm -rf $(CROSSINGS_DIR) && mkdir -p $(CROSSINGS_DIR)/logs
 	for corner in $(CROSSINGS); do for run in $(CROSSING_RUNS); do echo "$$corner $$run"; done; done | \
-	    xargs -P 4 -L 1 sh -c '$(ACTIVATE) && bench=$${1%%:*} && fin=$${1##*:} && \
+	    xargs -P 3 -L 1 sh -c '$(ACTIVATE) && bench=$${1%%:*} && fin=$${1##*:} && \
 	        tag=$${0}_$${bench}_$$(echo $$fin | tr -d .) && config=$(CROSSINGS_DIR)/$$tag.toml && \
 	        sed "s/^name = \"wacod\"/name = \"x_$$tag\"/" $(CONFIG) > $$config && cat mk/crossings.toml >> $$config && \
 	        at=$$( [ "$$fin" = - ] || echo "--at fin=$$fin" ) && \
