@@ -96,9 +96,11 @@ named; the balun phase comparison is a short core run of its own.
      - serious
      - the balun model takes either sign and its test checks all four. A short core run at tt,
        11.5 GHz left 177 uV of output fundamental at the best code with +2 deg and 48 uV with
-       -2 deg, so the default +2 deg is the worse sign there and ``whole`` runs it. The other
-       corners and band edges are not compared yet
-     - ``tests/test_balun.py``; pending (balun phase sign at the corners)
+       -2 deg, so the default +2 deg is the worse sign there and ``whole`` runs it. ``make
+       balun-sign`` on commit 53f66c8 compared both signs at tt, slow and fast at both band
+       edges: +2 deg left the larger residual at the best code in all six (179 to 239 uV against
+       11 to 221 uV), so +2 deg stays the sign that ``whole`` runs
+     - ``tests/test_balun.py``; ``make balun-sign``
 
 Corners and mismatch
 --------------------
@@ -158,8 +160,9 @@ runs named in the README and in ``doc/failures.md``.
    * - RF floor leaves no room for search error (47.8 dB at fast, 10.5 GHz)
      - serious
      - coils retuned for the route inductance, trap near 11.7 GHz, high-pass tap into the
-       buffer and a 0.17 pF output coupling; at least 51.1 dB at the best code at every corner
-       and band edge in short core runs
+       buffer and a 0.17 pF output coupling; at least 51 dB at the best code at every corner
+       and band edge in short core runs (``make balun-sign`` on commit 53f66c8: 51.6 to 58.9 dB,
+       gain -8.2 to -3.0 dB)
      - ``make balun-sign`` (floor_db, gain_db, collector_peak_v); rows rejection and gain
    * - Route inductance missing from the benches
      - serious
@@ -192,8 +195,8 @@ runs named in the README and in ``doc/failures.md``.
    * - Sense-path ohms that a capacitance-only extraction never sees
      - serious
      - via and contact arrays counted by hand beside the resistor (0.44 ohm, 2.7 % of Rs)
-     - ``make sense-ohms`` (0.60 ohm on the pair drawn alone; the whole core once the detector
-       is drawn)
+     - ``make sense-ohms``: 0.604 ohm in series on the drawn core (0.393 on the emitter side,
+       0.212 to ground), 3.7 % of the drawn 16.2 ohm
    * - CPU counted on whole runs alone
      - serious
      - the plan's CPU table; faults aimed at the dac bench and the layout's DRC
