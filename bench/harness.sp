@@ -15,7 +15,7 @@ xbalun in rf_p rf_n 0 wacod_balun f0={fin} ccouple=1p amp_db={balun_amp_db} phas
 * COILS AND ROUTES
 * Magic extracts no inductance, so each coil's route is an inductor here: about 1 pH a um of
 * narrow wire from the drawn core's pins to the coils
-vcoil vdd coil_vdd 0               ; reads the current of the pair and the tank resistor
+vcoil vdd coil_vdd 0               ; reads the pair's current through the tank coil
 xtank coil_vdd tank_route wacod_coil l=0.23n f0=23e9
 lroute_tank tank_route tank 30p
 xtrap trap_route 0 wacod_coil l=0.24n f0=11.5e9

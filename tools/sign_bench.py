@@ -8,7 +8,7 @@ import core_runs
 import search
 import spectrum
 
-FIN = 11.5e9                     # the sign row is stated at mid-band only
+FIN = 11.5e9                     # the sign row has no band edges, so it runs at mid-band
 SEARCH_CODES = (24, 36, 48, 60)
 SEARCH_STOP_NS = 12.0
 DISTANCE = 4

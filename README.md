@@ -100,7 +100,7 @@ output phasors at 44 (tt), 52 (slow) and 41 (fast), and printed the detector and
 which is 2.08, 3.02 and 2.06 steps at 3 sigma against a margin of 2.05, 3.25 and 2.35 steps four
 codes from the best one.
 
-Short core runs at fixed codes (`make balun-sign` on commit 53f66c8) give at least 51.6 dB at the
+Short core runs at fixed codes on the schematic (`make balun-sign` on commit 53f66c8) give at least 51.6 dB at the
 best code at every corner and band edge, with the balun's +2 deg phase error, which left a larger
 residual than -2 deg in all six, so the whole bench runs +2 deg. `doc/crossings.md` records each
 block's shortest bench at five crossings of the ranges, with three misses that are not mended yet.

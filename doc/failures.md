@@ -183,3 +183,13 @@ transistor runs at tt unless said otherwise.
 - Failed: on the extracted core the detector gives 0.090 and 0.082 mV a step at tt, 10.5 and 12.5 GHz, under the 0.1 mV row, where the schematic gives 0.112 and 0.108 mV.
 - Cause: not analysed yet. The wiring adds 33 to 48 fF on the ring's inputs and outputs.
 - Fix: not made yet. Until it is, signoff/wacod.toml simulates the schematic of the core (pending, layout_core).
+
+## Calibrated floor under 51 dB at the band's corners
+- Failed: with the route inductance in the harness, short core runs gave 46.2 dB at the best code and -10.9 dB of conversion gain at slow, 12.5 GHz.
+- Cause: the one Q 8 trap moves with the MIM, so at slow, 12.5 GHz and at fast, 10.5 GHz it sits about 13 % off fin, and the 0.3 pF output coupling into 0.6 nH took under 2 dB more off fin than off 2fin.
+- Fix: trap retuned near 11.7 GHz, tank coil 0.23 nH, a 0.17 pF output coupling with a 0.54 nH load coil, and the buffer tap a series MIM into 25 ohm. `make balun-sign` then gives 51.6 to 58.9 dB and -8.2 to -3.0 dB at every corner and band edge.
+
+## Buffer current spread with the corner
+- Failed: fed from the beta multiplier, the buffer ran at 4.6 mA at slow and 10 mA at fast.
+- Cause: its replica's PMOS followed the beta multiplier, and at slow it sits in triode because vbuf is near 1.03 V.
+- Fix: the replica is fed from the flat reference. Fast runs near 6.6 mA; slow stays near 4.6 mA for want of headroom.
