@@ -33,17 +33,18 @@ xcgb vgb vss cap_cmim w=10u l=10u                             ; 0.15 pF
 * so it must recover well inside the first 24 ns.
 xrg1 vgb g_p vss rhigh w=0.5u l=1.85u                         ; 5 kohm, 1.6 ns with the coupling below
 xrg2 vgb g_n vss rhigh w=0.5u l=1.85u
-xcg1 lo_p g_p cap_cmim w=14.1u l=14.1u                        ; 300 fF, 13 times the ring's gates
+xcg1 lo_p g_p cap_cmim w=14.1u l=14.1u                        ; 300 fF, about 20 times the ring's gates
 xcg2 lo_n g_n cap_cmim w=14.1u l=14.1u
 
 * RESIDUAL DELAY
 * Two RC sections from the sense node delay the residual by the limiter's own delay, so that the
-* two stay within a few degrees over the corners and the band. With the ring's load they cost
-* about a third of the residual at the ring's inputs.
-xrd1 sense sm vss rppd w=4.28u l=0.5u                         ; about 47 ohm with its heads, at the kit's shortest rppd
-xcd1 sm vss cap_cmim w=6.8u l=6.8u                            ; 70 fF
-xrd2 sm sd vss rppd w=4.28u l=0.5u
-xcd2 sd vss cap_cmim w=6.8u l=6.8u
+* two stay within a few degrees over the corners and the band. Low ohms and large capacitors keep
+* their loss against the ring's load small: about 0.7 of the sense node's residual reaches the
+* ring's inputs on the drawn core, where the wiring adds 10 to 20 fF to each capacitor.
+xrd1 sense sm vss rppd w=8.56u l=0.5u                         ; about 24 ohm with its heads, at the kit's shortest rppd
+xcd1 sm vss cap_cmim w=8.94u l=8.94u                          ; 120 fF, sized with the drawn core's wiring
+xrd2 sm sd vss rppd w=8.56u l=0.5u
+xcd2 sd vss cap_cmim w=8.94u l=8.94u
 
 * LOW-PASSED SENSE
 * The second coupling capacitor sees the sense node through 1.3 ns, so that the drive's turn-on
@@ -58,10 +59,10 @@ xrin1 vcm rin_p vss rhigh w=0.5u l=7.4u                       ; 20 kohm, the rin
 xrin2 vcm rin_n vss rhigh w=0.5u l=7.4u
 
 * RING
-xmr1 rin_p g_p det_p vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u ; about 0.3 kohm a side averaged over the drive
-xmr2 rin_n g_p det_n vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u
-xmr3 rin_p g_n det_n vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u
-xmr4 rin_n g_n det_p vss sg13_lv_nmos w=10u l=0.13u ng=2 as=1.9p ad=1.7p ps=12.3u pd=6.4u
+xmr1 rin_p g_p det_p vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.3u pd=3.9u ; about 0.5 kohm a side averaged over the drive, light on the residual
+xmr2 rin_n g_p det_n vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.3u pd=3.9u
+xmr3 rin_p g_n det_n vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.3u pd=3.9u
+xmr4 rin_n g_n det_p vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.14p ad=1.02p ps=8.3u pd=3.9u
 
 * LOW-PASS
 * The switches alone make the filter's resistance, so that the comparator's input capacitance,

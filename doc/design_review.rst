@@ -78,9 +78,10 @@ named; the balun phase comparison is a short core run of its own.
    * - Rejection and improvement never measured with the extracted core and the wiring between
        its cells
      - serious
-     - not built yet: the core is not drawn. The rule is kept for the layout: the pair, DAC and
-       detector are drawn and extracted as one wired core, and ``whole`` runs on that netlist
-     - pending (rows rejection and improvement on the extracted core)
+     - the pair, DAC and detector are drawn and extracted as one wired core
+       (``layout/wacod_rfcore.py``), and every bench of ``signoff/wacod.toml``, ``whole``
+       included, simulates that netlist beside the schematic bias, comparator and buffer
+     - ``whole`` on the extracted core, rows rejection and improvement at every corner
    * - Search-error budget does not give 45 dB: in-phase leftover of 3 steps on a 3.5 %
        quadrature floor
      - serious
@@ -180,8 +181,8 @@ runs named in the README and in ``doc/failures.md``.
    * - Noise missing from the search budget (82 uV rms)
      - serious
      - filter at 2.8 pF a side; the sign bench prints the detector and preamp noise in steps
-       beside its margin. Not met: 75.6 uV rms at tt, 3 sigma 2.09 steps against a margin of
-       1.99 steps
+       beside its margin. Not met on the extracted core: 59.6, 61.6 and 84.3 uV rms at tt,
+       slow and fast; at slow 3 sigma is 2.89 steps against a margin of 2.73 steps
      - ``sign`` bench (noise_uv, noise_3sigma_steps, margin_steps); pending
    * - Comparator gain target unbuildable with two resistively loaded stages
      - serious

@@ -431,6 +431,7 @@ CAP_Y = 25.0
 DEVICE_TOP = -1.0
 RPPD_HEAD = (0.13, 0.43)
 RHIGH_HEAD = (0.15, 0.41)
+RING_FINGER = 3.0            # um, each of the two fingers of a 6u ring switch
 
 
 class Channel:
@@ -510,8 +511,9 @@ def tap(drawing, channel, x):
 
 
 def ring_switch(drawing, channel, x, gate, drain, source):
-    """A 10u ng=2 switch: source strips outside joined above, drain strip in the middle, gate below."""
-    y = DEVICE_TOP - 5.5
+    """A 6u ng=2 switch: source strips outside joined above, drain strip in the middle, gate below."""
+    finger = RING_FINGER
+    y = DEVICE_TOP - finger - 0.5
     drawing.place("nmos_ring", x, y)
     for u in (0.34, 0.85):
         drawing.box(POLY, x + u, y - 0.75, x + u + 0.13, y - 0.17)
@@ -521,13 +523,14 @@ def ring_switch(drawing, channel, x, gate, drain, source):
     drawing.cuts(1, x - 0.8, y - 0.75, x - 0.4, y - 0.45, margin=0.05)
     channel.rise(gate, x - 0.6, y - 0.6)
     for u in (0.07, 1.09):
-        drawing.metal(1, x + u, y + 5.0, x + u + 0.16, y + 5.5)
-    drawing.metal(1, x + 0.07, y + 5.2, x + 2.0, y + 5.5)
-    drawing.cuts(1, x + 1.6, y + 5.2, x + 2.0, y + 5.5, margin=0.05)
-    channel.rise(source, x + 1.8, y + 5.35)
-    drawing.metal(1, x + 0.51, y + 2.3, x + 0.81, y + 2.7)
-    drawing.cuts(1, x + 0.51, y + 2.3, x + 0.81, y + 2.7, margin=0.05)
-    channel.rise(drain, x + 0.66, y + 2.5)
+        drawing.metal(1, x + u, y + finger, x + u + 0.16, y + finger + 0.5)
+    drawing.metal(1, x + 0.07, y + finger + 0.2, x + 2.0, y + finger + 0.5)
+    drawing.cuts(1, x + 1.6, y + finger + 0.2, x + 2.0, y + finger + 0.5, margin=0.05)
+    channel.rise(source, x + 1.8, y + finger + 0.35)
+    middle = finger / 2
+    drawing.metal(1, x + 0.51, y + middle - 0.2, x + 0.81, y + middle + 0.2)
+    drawing.cuts(1, x + 0.51, y + middle - 0.2, x + 0.81, y + middle + 0.2, margin=0.05)
+    channel.rise(drain, x + 0.66, y + middle)
     return x + 4.0
 
 
@@ -574,18 +577,16 @@ def draw_detector(drawing):
     # DELAY AND SENSE COUPLING
     x = 0.0
     x = capacitor(drawing, channel, "cmim_hold", x, 18.0, "slp", "vss")
-    x = capacitor(drawing, channel, "cmim_delay", x, 6.8, "sm", "vss")
-    x = capacitor(drawing, channel, "cmim_delay", x, 6.8, "sd", "vss")
+    x = capacitor(drawing, channel, "cmim_delay", x, 8.94, "sm", "vss")
+    x = capacitor(drawing, channel, "cmim_delay", x, 8.94, "sd", "vss")
     x = capacitor(drawing, channel, "cmim_sense", x, 25.8, "sd", "rin_p")
     x = capacitor(drawing, channel, "cmim_sense", x, 25.8, "slp", "rin_n")
     ring_x = x
     x = 1.0
     x = tap(drawing, channel, x)
     x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "sense", "slp")
-    x = resistor(drawing, channel, "rppd_delay", x, 4.28, 0.5, RPPD_HEAD, "sense", "sm")
-    x = resistor(drawing, channel, "rppd_delay", x, 4.28, 0.5, RPPD_HEAD, "sm", "sd")
-    x = resistor(drawing, channel, "rhigh_ring", x, 0.5, 7.4, RHIGH_HEAD, "vcm", "rin_p")
-    x = resistor(drawing, channel, "rhigh_ring", x, 0.5, 7.4, RHIGH_HEAD, "vcm", "rin_n")
+    x = resistor(drawing, channel, "rppd_delay", x, 8.56, 0.5, RPPD_HEAD, "sense", "sm")
+    x = resistor(drawing, channel, "rppd_delay", x, 8.56, 0.5, RPPD_HEAD, "sm", "sd")
     x = tap(drawing, channel, x)
 
     # GATE BIAS
@@ -599,6 +600,9 @@ def draw_detector(drawing):
     for gate, drain, source in (("g_n", "rin_p", "det_n"), ("g_n", "rin_n", "det_p"),
                                 ("g_p", "rin_p", "det_p"), ("g_p", "rin_n", "det_n")):
         x = ring_switch(drawing, channel, x, gate, drain, source)
+    # the ring's input resistors beside the switches, so that rin_p and rin_n stay short
+    x = resistor(drawing, channel, "rhigh_ring", x, 0.5, 7.4, RHIGH_HEAD, "vcm", "rin_p")
+    x = resistor(drawing, channel, "rhigh_ring", x, 0.5, 7.4, RHIGH_HEAD, "vcm", "rin_n")
     x = tap(drawing, channel, x)
     x = resistor(drawing, channel, "rhigh_gate", x + 1.0, 0.5, 1.85, RHIGH_HEAD, "g_p", "vgb")
     x = resistor(drawing, channel, "rhigh_gate", x, 0.5, 1.85, RHIGH_HEAD, "g_n", "vgb")

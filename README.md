@@ -55,69 +55,75 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below is from schematic transistors, at the corners of the specification, taken from
-the table that `signoff run signoff/wacod.toml` wrote (`build/signoff/wacod/spec/table.md`) in the
-`.ci/run` of commit 17a697c on a clean clone. That run ended SIGNOFF FAIL for one reason: the
-pending row of the improvement row, which an earlier run (commit 97ca791, 5.97 dB at slow, 10.5 GHz)
-had missed, no longer covered a failure, and signoff asks for such a row to be removed. It was
-removed, and nothing else changed in the circuits or benches. Rows marked not measured are in
-`signoff/pending` with their reasons.
+Every figure below comes from `make signoff`, run on 23 December 2026 on the sources of the commit
+that moved the benches to the drawn core: `signoff/wacod.toml` simulates the extracted netlist of
+`wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the schematics of the bias,
+comparator and buffer beside it, at the corners of the specification. The table is the one that
+signoff wrote (`build/signoff/wacod/spec/table.md`); signoff's own status words say "on the
+schematic" for every mixed netlist, so they are replaced here by what was simulated. That run ended
+SIGNOFF FAIL only because the two rows that the extracted core misses (improvement, dac_range) and
+the fault aimed at dac_range were not yet in `signoff/pending`; they are now, with their figures.
+Rows marked not measured are in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.517 | dB | tt fin=11500000000.0 | 58.517 | 58.517 | met on the schematic |
-| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.516 | dB | tt fin=11500000000.0 sample 3 | 58.516 | 59.619 | met on the schematic |
-| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 50.856 | dB | slow fin=12500000000.0 | 50.856 | 58.825 | met on the schematic |
-| Rejection gained by calibration over the mid-scale code | at least 6 | 6.3573 | dB | slow fin=10500000000.0 | 6.3573 | 13.409 | met on the schematic |
-| Conversion gain at -3 dBm input | at least -10 | -8.2436 | dB | slow fin=12500000000.0 | -8.2436 | -2.9827 | met on the schematic |
-| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.09952 | mV | tt, 3sigma of 30 samples | -0.08432 | 0.09952 | met on the schematic |
-| Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 55.801 | dB | tt fin=11500000000.0 | 55.801 | 55.801 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 55.28 | dB | tt fin=11500000000.0 sample 3 | 55.28 | 56.437 | met, extracted core |
+| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 46.127 | dB | slow fin=12500000000.0 | 46.127 | 55.707 | met, extracted core |
+| Rejection gained by calibration over the mid-scale code | at least 6 | 2.659 | dB | slow fin=10500000000.0 | 2.659 | 7.8549 | missed, extracted core |
+| Conversion gain at -3 dBm input | at least -10 | -8.4072 | dB | slow fin=12500000000.0 | -8.4072 | -3.0861 | met, extracted core |
+| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.09952 | mV | tt, 3sigma of 30 samples | -0.08432 | 0.09952 | met, extracted core |
+| Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | Distance of the search's final code from the best code, model | at most 4 |  | LSB |  |  |  | not measured |
 | Calibration clocks until the search ends, model | at most 8 |  |  |  |  |  | not measured |
-| Supply current at typical | at most 12 | 11.076 | mA | tt fin=11500000000.0 | 11.076 | 11.076 | met on the schematic |
+| Supply current at typical | at most 12 | 11.042 | mA | tt fin=11500000000.0 | 11.042 | 11.042 | met, extracted core |
 | Model against transistors, mid-scale rejection | at most 3 |  | dB |  |  |  | not measured |
-| Peak voltage at the pair's collectors | at most 1.5 | 1.4495 | V | fast fin=12500000000.0 | 1.1375 | 1.4495 | met on the schematic |
-| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.6349 | dB | slow | 1.6349 | 3.1479 | met on the schematic |
-| Detector drive against the residual's amplitude axis | at most 10 | 4.9014 | deg | slow fin=12500000000.0 | 0.6144 | 4.9014 | met on the schematic |
-| Detector output per DAC step at typical | at least 0.1 | 0.1082 | mV | tt fin=12500000000.0 | 0.1082 | 0.1128 | met on the schematic |
-| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.8334 | mA | tt | 1.8334 | 1.9451 | met on the schematic |
-| Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met on the schematic |
+| Peak voltage at the pair's collectors | at most 1.5 | 1.4472 | V | fast fin=12500000000.0 | 1.1356 | 1.4472 | met, extracted core |
+| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.4521 | dB | slow | 1.4521 | 2.9313 | missed, extracted core |
+| Detector drive against the residual's amplitude axis | at most 10 | 4.6952 | deg | fast fin=10500000000.0 | 1.2508 | 4.6952 | met, extracted core |
+| Detector output per DAC step at typical | at least 0.1 | 0.1126 | mV | tt fin=12500000000.0 | 0.1126 | 0.1216 | met, extracted core |
+| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.8658 | mA | tt | 1.8658 | 1.9729 | met, extracted core |
+| Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
 | Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Rejection after calibration, stretch | at least 52 | 50.856 | dB | slow fin=12500000000.0 | 50.856 | 58.825 | missed on the schematic (stretch) |
+| Rejection after calibration, stretch | at least 52 | 46.127 | dB | slow fin=12500000000.0 | 46.127 | 55.707 | missed, extracted core (stretch) |
 | Rejection held across a 60 C step without recalibration, model | at least 45 |  | dB |  |  |  | not measured (stretch) |
-| Rejection at the mid-scale code | no limit | 44.856 | dB | tt fin=10500000000.0 | 38.753 | 51.382 | measured on the schematic (stretch) |
-| Third-harmonic rejection after calibration | no limit | 36.156 | dB | tt fin=10500000000.0 | 33.81 | 40.356 | measured on the schematic (stretch) |
+| Rejection at the mid-scale code | no limit | 46.74 | dB | tt fin=10500000000.0 | 39.795 | 53.048 | measured, extracted core (stretch) |
+| Third-harmonic rejection after calibration | no limit | 36.863 | dB | tt fin=10500000000.0 | 33.749 | 39.256 | measured, extracted core (stretch) |
 
-At tt and 11.5 GHz the search ends at code 45 in 6 clocks, with 11.08 mA from the supply.
-Improvement is 6.36 dB at slow, 10.5 GHz, close to its row: mid-scale already gives 51.4 dB
-there and the search ends at code 50. The sign bench of the same run found the best code from the
-output phasors at 44 (tt), 52 (slow) and 41 (fast), and printed the detector and preamp noise (a
-.noise estimate, since ngspice devices are silent in transient) as 75.6, 72.2 and 100.6 uV rms,
-which is 2.08, 3.02 and 2.06 steps at 3 sigma against a margin of 2.05, 3.25 and 2.35 steps four
-codes from the best one.
+At tt and 11.5 GHz the search ends with 55.8 dB of rejection, from 53.1 dB at mid-scale, and
+11.04 mA from the supply. Improvement misses its 6 dB at three points where mid-scale is already
+good: 5.99 dB at tt, 10.5 GHz, 2.66 dB at slow, 10.5 GHz and 4.70 dB at fast, 12.5 GHz
+(`doc/failures.md`). The sign bench of the same run found the best code from the output phasors at
+39 (tt), 48 (slow) and 41 (fast), and printed the detector and preamp noise (a .noise estimate,
+since ngspice devices are silent in transient) as 59.6, 61.6 and 84.3 uV rms, which is 1.97, 2.89
+and 1.93 steps at 3 sigma against a margin of 2.32, 2.73 and 2.71 steps four codes from the best
+one. The detector bench gives 0.113 to 0.122 mV a step at tt, 0.074 to 0.080 at slow and 0.151 to
+0.163 at fast, with a feedthrough offset of -0.84 to -0.85, -1.96 to -1.98 and -0.32 to -0.35 steps.
 
-Short core runs at fixed codes on the schematic (`make balun-sign` on commit 53f66c8) give at least 51.6 dB at the
-best code at every corner and band edge, with the balun's +2 deg phase error, which left a larger
-residual than -2 deg in all six, so the whole bench runs +2 deg. `doc/crossings.md` records each
-block's shortest bench at five crossings of the ranges, with three misses that are not mended yet.
+On the schematic core (sign-off run of commit 17a697c) every binding row that has a bench was met:
+rejection 50.9 to 58.8 dB, improvement at least 6.36 dB, gain at least -8.24 dB, dac_range at least
+1.63 dB. Short core runs at fixed codes on the schematic (`make balun-sign` on commit 53f66c8) give
+at least 51.6 dB at the best code at every corner and band edge, with the balun's +2 deg phase
+error, which left a larger residual than -2 deg in all six, so the whole bench runs +2 deg.
+`doc/crossings.md` records each block's shortest bench at five crossings of the ranges on the
+schematic core of commit 53f66c8, with three misses that are not mended yet.
 
 ### Drawn core
 
 `layout/wacod_rfcore.py` draws the pair with its sense resistor, the DAC in a common-centroid array
 with dummies, and the detector with its four ring switches and its limiter pair symmetric, from the
 kit's PCells. `signoff run signoff/wacod_rfcore.toml` checks it with the kit's DRC deck, LVS and a
-capacitance extraction, and runs the detector bench on the extracted netlist. On a clean clone of
-commit 17a697c it ended SIGNOFF PASS in 5 minutes: zero DRC errors, an LVS match, the planted DRC
-fault caught, and detector_phase on the extracted core of 0.70 to 6.06 deg over the three corners
-and both band edges (worst at fast, 12.5 GHz). The extracted detector gives 0.090 and 0.082 mV a
-step at tt, 10.5 and 12.5 GHz, under the 0.1 mV that the detector_gain row asks, where the
-schematic gives 0.113 and 0.108 mV, so `signoff/wacod.toml` still simulates the schematic of the
-core (pending, layout_core). `make sense-ohms` extracts the core once with resistance and finds
-0.604 ohm in series with the 16.2 ohm sense resistor (3.7 %).
+capacitance extraction, and runs the detector bench on the extracted netlist. Run on the same
+sources on 23 December 2026, it ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted DRC
+fault caught, and detector_phase on the extracted core of 1.26 to 4.70 deg over the three corners
+and both band edges (worst at fast, 10.5 GHz). The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
+ring switches and lower-ohm delay sections brought it to 0.122 and 0.113 mV (`doc/failures.md`).
+`make sense-ohms` (run on commit 53f66c8) extracts the core once with resistance and finds 0.604 ohm
+in series with the 16.2 ohm sense resistor (3.7 %).
 
 ![RF core layout](doc/wacod_rfcore.png)
 
@@ -131,7 +137,8 @@ and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that a
 stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
 
 Two planted faults are checked by the sign-off: `tests/faults/dac_bit5_steering_crossed.patch`
-(the top DAC bit's steering gates crossed) must fail the dac_range row, and
+(the top DAC bit's steering gates crossed) must fail the dac_range row (pending while that row
+fails on the extracted core without it), and
 `tests/faults/dac_taps_dropped.patch` (substrate taps left out of the DAC array) must fail DRC.
 
 ## Run times
@@ -142,21 +149,22 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
-The `.ci/run` of commit 17a697c took 23 minutes on 8 cores for the sign-off of
-`signoff/wacod.toml` (the run of 97ca791 took 35 minutes beside other simulations). Wall time of
-each run, all started together:
+With the extracted core, `signoff run signoff/wacod.toml` took 31 minutes on 8 cores in the
+`make signoff` named under Results (233 CPU-minutes). Wall time of each run, all started together:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 7 corners and band edges, 3 mismatch samples | 6.5 to 11 min |
-| sign | 3 | 8 to 9 min |
-| dac | 3 | 5 min |
-| detector | 6 | 2.3 to 3 min |
-| startup | 3 | 2.5 min |
-| comparator | 30 samples | 26 to 35 s |
+| whole | 7 corners and band edges, 3 mismatch samples | 9 to 14 min (fast the longest) |
+| sign | 3 | 11 min |
+| dac | 3 | 6 min |
+| detector | 6 | 3 to 4 min |
+| startup | 3 | 3 min |
+| comparator | 30 samples | under 1 min |
 
-The drawn core's configuration adds about 5 minutes (its six detector runs on the extracted
-netlist). `.ci/run` prints the time of every bench run after the sign-off.
+On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
+with whole runs of 6.5 to 11 minutes. The drawn core's configuration adds about 5 minutes (its six
+detector runs on the extracted netlist). `.ci/run` prints the time of every bench run after the
+sign-off.
 
 ## Getting started
 

@@ -181,8 +181,9 @@ transistor runs at tt unless said otherwise.
 
 ## Extracted detector gain under its row
 - Failed: on the extracted core the detector gives 0.090 and 0.082 mV a step at tt, 10.5 and 12.5 GHz, under the 0.1 mV row, where the schematic gives 0.112 and 0.108 mV.
-- Cause: not analysed yet. The wiring adds 33 to 48 fF on the ring's inputs and outputs.
-- Fix: not made yet. Until it is, signoff/wacod.toml simulates the schematic of the core (pending, layout_core).
+- Cause: the gain is the sense node's step times the part of it that reaches the ring's inputs times the ring's own conversion (about 0.6). The wiring (10 to 20 fF on each delay node, 24 fF on each ring input) made the 47 ohm, 70 fF delay sections lossier, so 0.53 to 0.57 of the residual reached the ring instead of 0.63 to 0.66, and the 10u switches loaded the ring's inputs with about 0.3 kohm. Read from the extracted netlist's capacitance by net and from schematic runs with those capacitances added (tt, 12.5 GHz: 0.090 mV, against 0.093 mV extracted).
+- Attempts, each a schematic run with the extracted wiring added, tt, 12.5 GHz: delay sections at 24 ohm and 150 fF, 0.090 mV (0.093 mV on a drawn and extracted core: more reached the ring's inputs, but the heavier load took 7 % off the sense node's step); limiter input capacitors at 150 fF, 0.091 mV; gate capacitors at 400 fF, 0.091 mV; limiter loads at 400 ohm, 0.090 mV (the limiter's swing is not what limits); ring switches at 6u, 0.102 mV, and with 120 fF delay capacitors, 0.110 mV; 4u switches with 100 fF, 0.123 mV but 18.9 ns of settling and 6.6 deg of phase.
+- Fix: 6u ring switches and delay sections of 24 ohm and 120 fF, with the ring's input resistors moved beside the switches so that rin_p and rin_n stay short. On the extracted core the detector gives 0.121 and 0.113 mV a step at tt and its phase is 1.3 to 4.7 deg (`signoff/wacod_rfcore.toml`, run of the working tree before commit; the README names the committed run). The price is settling: 19 ns at tt and 21 ns at slow and fast, against 18.4 ns before.
 
 ## Calibrated floor under 51 dB at the band's corners
 - Failed: with the route inductance in the harness, short core runs gave 46.2 dB at the best code and -10.9 dB of conversion gain at slow, 12.5 GHz.
@@ -193,3 +194,13 @@ transistor runs at tt unless said otherwise.
 - Failed: fed from the beta multiplier, the buffer ran at 4.6 mA at slow and 10 mA at fast.
 - Cause: its replica's PMOS followed the beta multiplier, and at slow it sits in triode because vbuf is near 1.03 V.
 - Fix: the replica is fed from the flat reference. Fast runs near 6.6 mA; slow stays near 4.6 mA for want of headroom.
+
+## Improvement under its row on the extracted core (open)
+- Failed: with `signoff/wacod.toml` simulating the extracted core, improvement is 5.99 dB at tt, 10.5 GHz, 2.66 dB at slow, 10.5 GHz and 4.70 dB at fast, 12.5 GHz, under 6 dB (`make signoff` of 23 December 2026 on the sources of the commit that moved the benches to the extracted core). The schematic core gave at least 6.36 dB (sign-off run of 17a697c).
+- Cause, as far as read: at those three points mid-scale is already good (46.7, 53.0 and 49.9 dB), and the calibrated figures (52.7, 55.7 and 54.6 dB) sit a few dB under the floor of the short core runs. On the extracted core the detector's feedthrough offset is -1.96 to -1.98 steps at slow and -0.84 to -0.85 at tt (detector bench), larger than on the schematic, which moves the search's final code off the best one. The drawn core also presents rf_p and rf_n unequally (the detector bench reads the balun at the core's pins as 0.85 dB and 3.2 to 3.7 deg against 1.02 dB and 2.0 deg on the schematic), which changes the mid-scale residual. Neither share is measured yet.
+- Attempts: none yet; the row is listed in `signoff/pending`.
+
+## DAC range under its row on the extracted core (open)
+- Failed: dac_range is 1.45 dB at slow on the extracted core, under 1.5 dB (1.63 dB on the schematic core). The end codes null -1.45 and +1.77 dB of input imbalance.
+- Cause, as far as read: the two null points are 0.16 dB off centre, in the direction of the unequal loading of rf_p and rf_n that the extraction shows; the sense node's step also fell about 4 % at slow with the heavier delay sections. Not confirmed by a run.
+- Attempts: none yet. The planted fault aimed at this row (`tests/faults/dac_bit5_steering_crossed.patch`) is listed as pending with it, since signoff does not count a fault on a row that fails without it.
