@@ -183,7 +183,7 @@ transistor runs at tt unless said otherwise.
 - Failed: on the extracted core the detector gives 0.090 and 0.082 mV a step at tt, 10.5 and 12.5 GHz, under the 0.1 mV row, where the schematic gives 0.112 and 0.108 mV.
 - Cause: the gain is the sense node's step times the part of it that reaches the ring's inputs times the ring's own conversion (about 0.6). The wiring (10 to 20 fF on each delay node, 24 fF on each ring input) made the 47 ohm, 70 fF delay sections lossier, so 0.53 to 0.57 of the residual reached the ring instead of 0.63 to 0.66, and the 10u switches loaded the ring's inputs with about 0.3 kohm. Read from the extracted netlist's capacitance by net and from schematic runs with those capacitances added (tt, 12.5 GHz: 0.090 mV, against 0.093 mV extracted).
 - Attempts, each a schematic run with the extracted wiring added, tt, 12.5 GHz: delay sections at 24 ohm and 150 fF, 0.090 mV (0.093 mV on a drawn and extracted core: more reached the ring's inputs, but the heavier load took 7 % off the sense node's step); limiter input capacitors at 150 fF, 0.091 mV; gate capacitors at 400 fF, 0.091 mV; limiter loads at 400 ohm, 0.090 mV (the limiter's swing is not what limits); ring switches at 6u, 0.102 mV, and with 120 fF delay capacitors, 0.110 mV; 4u switches with 100 fF, 0.123 mV but 18.9 ns of settling and 6.6 deg of phase.
-- Fix: 6u ring switches and delay sections of 24 ohm and 120 fF, with the ring's input resistors moved beside the switches so that rin_p and rin_n stay short. On the extracted core the detector gives 0.121 and 0.113 mV a step at tt and its phase is 1.3 to 4.7 deg (`signoff/wacod_rfcore.toml`, run of the working tree before commit; the README names the committed run). The price is settling: 19 ns at tt and 21 ns at slow and fast, against 18.4 ns before.
+- Fix: 6u ring switches and delay sections of 24 ohm and 120 fF, with the ring's input resistors moved beside the switches so that rin_p and rin_n stay short. On the extracted core the detector gives 0.121 and 0.113 mV a step at tt and its phase is 1.3 to 4.7 deg (`signoff/wacod_rfcore.toml`, run of the working tree before commit; the README names the committed run). The price is settling: 18.9 to 19.0 ns at tt and 20.8 to 21.4 ns at slow and fast on the extracted core, over the 19 ns after a code change that the detector is meant to settle within (18.4 ns at tt before); not mended yet.
 
 ## Calibrated floor under 51 dB at the band's corners
 - Failed: with the route inductance in the harness, short core runs gave 46.2 dB at the best code and -10.9 dB of conversion gain at slow, 12.5 GHz.
