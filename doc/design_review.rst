@@ -129,8 +129,8 @@ runs named in the README and in ``doc/failures.md``.
    * - Detector ring starved: gates near threshold, output time constant 35 ns at tt and over
        100 ns at slow, gain read before it settled
      - serious
-     - 20 uA replica, 1.5 mA limiter with 0.63 V of swing; 10 um switches on the schematic,
-       6 um since the drawing, which lighten the ring's load on the residual
+     - 20 uA replica, 1.5 mA limiter with 0.63 V of swing; 6 um switches (10 um until the
+       drawn core showed too little gain), which lighten the ring's load on the residual
      - ``detector`` bench, settle_ns and mv_per_step read 22 ns after the code change: on the
        extracted core settle_ns is 18.9 to 19.0 ns at tt and 20.8 to 21.4 ns at slow and fast,
        over the 19 ns aimed at (listed in ``doc/failures.md``)
