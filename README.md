@@ -63,7 +63,9 @@ signoff wrote (`build/signoff/wacod/spec/table.md`); signoff's own status words 
 schematic" for every mixed netlist, so they are replaced here by what was simulated. That run ended
 SIGNOFF FAIL only because the two rows that the extracted core misses (improvement, dac_range) and
 the fault aimed at dac_range were not yet in `signoff/pending`; they are now, with their figures.
-Rows marked not measured are in `signoff/pending` with their reasons.
+The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm and 2.8 pF that
+stand for the detector, so its offset row stays a schematic figure. Rows marked not measured are
+in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -72,7 +74,7 @@ Rows marked not measured are in `signoff/pending` with their reasons.
 | Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 46.127 | dB | slow fin=12500000000.0 | 46.127 | 55.707 | met, extracted core |
 | Rejection gained by calibration over the mid-scale code | at least 6 | 2.659 | dB | slow fin=10500000000.0 | 2.659 | 7.8549 | missed, extracted core |
 | Conversion gain at -3 dBm input | at least -10 | -8.4072 | dB | slow fin=12500000000.0 | -8.4072 | -3.0861 | met, extracted core |
-| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.09952 | mV | tt, 3sigma of 30 samples | -0.08432 | 0.09952 | met, extracted core |
+| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.09952 | mV | tt, 3sigma of 30 samples | -0.08432 | 0.09952 | met on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | Distance of the search's final code from the best code, model | at most 4 |  | LSB |  |  |  | not measured |
 | Calibration clocks until the search ends, model | at most 8 |  |  |  |  |  | not measured |
