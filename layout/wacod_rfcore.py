@@ -118,6 +118,7 @@ def symmetric(drawing, level, x0, y0, x1, y1):
 # PAIR
 # Q1 and Q2 are mirror images about x = 0 with their pSD edges touching; every route of one
 # is the image of the other's.
+BASE_X = 11.15     # base drops and isolation resistors, outside the tank capacitor's ground strap
 SENSE_HEAD_BARS = 8  # extra contact bars on each head of the sense resistor
 
 
@@ -162,11 +163,10 @@ def draw_pair(drawing, labels):
     for side in (-1, 1):
         drawing.box(VIA[1], side * 4.6 - 0.095, -1.235, side * 4.6 + 0.095, -1.045)
         drawing.box(VIA[1], side * 5.8 - 0.095, -1.235, side * 5.8 + 0.095, -1.045)
-    symmetric(drawing, 2, -9.4, -1.24, -4.45, -1.04)
-    drawing.metal(2, -9.4, -1.24, -9.0, -5.0)
-    drawing.metal(2, 9.0, -1.24, 9.4, -5.0)
-    drawing.pin("b1", 2, -9.2, -4.8)
-    drawing.pin("b2", 2, 9.2, -4.8)
+    symmetric(drawing, 2, -BASE_X - 0.2, -1.24, -4.45, -1.04)
+    symmetric(drawing, 2, -BASE_X - 0.2, -2.2, -BASE_X + 0.2, -1.04)
+    drawing.pin("b1", 2, -BASE_X, -1.6)
+    drawing.pin("b2", 2, BASE_X, -1.6)
 
     # SENSE RESISTOR
     # Rs = 16.2 ohm drawn. Contacts and vias in series, counted with Magic's 15 ohm a contact
@@ -386,18 +386,7 @@ def draw_dac(drawing):
     draw_unit_array(drawing)
     draw_periphery(drawing)
 
-    # ISOLATION RESISTORS: op to b1 and on to b2, upper heads out on Metal2
-    for x in (OP_X - 0.25, ON_X - 0.25 - 2.0):
-        drawing.place("rppd_iso", x, 2.6)
-    drawing.metal(3, OP_X - 0.2, 1.6, OP_X + 0.2, 2.6)
-    drawing.stack(OP_X, 2.32, 1, 3, width=0.4, height=0.3)
-    drawing.metal(3, ON_X - 2.2, 1.6, ON_X + 0.2, 2.0)
-    drawing.metal(3, ON_X - 2.2, 1.6, ON_X - 1.8, 2.6)
-    drawing.stack(ON_X - 2.0, 2.32, 1, 3, width=0.4, height=0.3)
-    for x, pin in ((OP_X, "b1"), (ON_X - 2.0, "b2")):
-        drawing.stack(x, 2.6 + 9.58, 1, 2, width=0.4, height=0.3)
-        drawing.metal(2, x - 0.2, 2.6 + 9.58, x + 0.2, 2.6 + 12.0)
-        drawing.pin(pin, 2, x, 2.6 + 11.8)
+    # the isolation resistors to b1 and b2 sit beside the pair (draw_rfcore)
 
     # HOLD CAPACITOR: top plate on TopMetal1 to the idac trunk, bottom plate to the vss trunk
     drawing.place("cmim_hold", 2.0, -24.0)
@@ -431,7 +420,11 @@ CAP_Y = 25.0
 DEVICE_TOP = -1.0
 RPPD_HEAD = (0.13, 0.43)
 RHIGH_HEAD = (0.15, 0.41)
+INPUT_GAP = 4.0              # um added each side of the limiter's input capacitors
 RING_FINGER = 3.0            # um, each of the two fingers of a 6u ring switch
+# The limiter's bases share one track span, so that each sees the same neighbours and crossings.
+# The gate and LO nets keep their own spans: a shared span added 2 to 4 fF to each and lagged the drive.
+MATCHED = [("lb1", "lb2")]
 
 
 class Channel:
@@ -459,6 +452,9 @@ class Channel:
         self.touch(net, x)
 
     def draw(self):
+        for first, second in MATCHED:
+            span = (min(self.reach[first][0], self.reach[second][0]), max(self.reach[first][1], self.reach[second][1]))
+            self.reach[first] = self.reach[second] = span
         for net, (low, high) in self.reach.items():
             self.drawing.metal(3, low - 0.2, self.y(net) - 0.2, high + 0.2, self.y(net) + 0.2)
 
@@ -474,16 +470,20 @@ class Channel:
         self.drawing.metal(4, -2.2, self.y("vss"), -1.8, TRACK_Y + TRACK_PITCH * shields[-1] + 0.2)
 
 
-def resistor(drawing, channel, name, x, width, length, head, lower, upper):
-    """A vertical resistor whose top sits at DEVICE_TOP; returns the x after it."""
+def resistor(drawing, channel, name, x, width, length, head, lower, upper, right=False):
+    """A vertical resistor whose top sits at DEVICE_TOP; returns the x after it.
+
+    The lower head rises left of the body, or right of it with right=True.
+    """
     y = DEVICE_TOP - length - head[1]
     drawing.place(name, x, y)
-    for v0, v1, left in ((-head[1], -head[0], x - 1.0), (length + head[0], length + head[1], x + 0.02)):
+    side = (x + 0.02, x + width + 1.0) if right else (x - 1.0, x + width - 0.02)
+    for v0, v1, (left, end) in ((-head[1], -head[0], side), (length + head[0], length + head[1], (x + 0.02, x + width - 0.02))):
         drawing.cuts(1, x + 0.02, y + v0, x + width - 0.02, y + v1, margin=0.04)
-        drawing.metal(2, left, y + v0, x + width - 0.02, y + v1)
-    channel.rise(lower, x - 0.8, y - head[1] + 0.2)
+        drawing.metal(2, left, y + v0, end, y + v1)
+    channel.rise(lower, x + width + 0.8 if right else x - 0.8, y - head[1] + 0.2)
     channel.rise(upper, x + width / 2, y + length + head[0] + 0.2)
-    return x + width + 2.0
+    return x + width + (3.0 if right else 2.0)
 
 
 def npn(drawing, channel, x, mirror, collector, base, emitter):
@@ -616,8 +616,9 @@ def draw_detector(drawing):
     x = resistor(drawing, channel, "rppd_load", x + 16.5, 1.0, 1.45, RPPD_HEAD, "lo_p", "vdd")
     x = tap(drawing, channel, x)
     x = resistor(drawing, channel, "rppd_tail", x + 1.0, 2.3, 0.5, RPPD_HEAD, "vss", "le")
+    # the bases' feeds are mirror images, so that each base's rise has one idet rise beside it
     x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "lb1", "idet")
-    x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "lb2", "idet")
+    x = resistor(drawing, channel, "rppd_feed", x, 0.5, 5.0, RPPD_HEAD, "lb2", "idet", right=True)
     npn(drawing, channel, x + 3.5, False, "idet", "idet", "ler")
     x += 8.0
     x = tap(drawing, channel, x)
@@ -629,9 +630,10 @@ def draw_detector(drawing):
     x = capacitor(drawing, channel, "cmim_gate_bias", x, 10.0, "vgb", "vss")
     x = capacitor(drawing, channel, "cmim_gate", x, 14.1, "lo_n", "g_n")
     x = capacitor(drawing, channel, "cmim_gate", x, 14.1, "lo_p", "g_p")
-    x = capacitor(drawing, channel, "cmim_input", x, 8.2, "rf_p", "lb1")
+    # wider gaps each side of the input capacitors keep lo_p and idet off rf_p and rf_n
+    x = capacitor(drawing, channel, "cmim_input", x + INPUT_GAP, 8.2, "rf_p", "lb1")
     x = capacitor(drawing, channel, "cmim_input", x, 8.2, "rf_n", "lb2")
-    x = capacitor(drawing, channel, "cmim_bias", x, 20.0, "idet", "vss")
+    x = capacitor(drawing, channel, "cmim_bias", x + INPUT_GAP, 20.0, "idet", "vss")
     x = capacitor(drawing, channel, "cmim_filter", x, 43.2, "det_p", "vss")
     capacitor(drawing, channel, "cmim_filter", x, 43.2, "det_n", "vss")
 
@@ -648,6 +650,8 @@ def draw_detector(drawing):
 
 # RF CORE
 DAC_X = -75.0
+ISO_TOP = -1.9           # the isolation resistors' upper heads end here, under the base drops
+ISO_LENGTH = 9.3
 DAC_LABELS = ["vdd", "idac"] + [f"c{bit}" for bit in range(6)]
 DET_X = 22.0
 DET_LABELS = ["rf_p", "rf_n", "det_p", "det_n", "vcm", "idet", "g_p", "g_n", "rin_p", "rin_n"]
@@ -659,15 +663,35 @@ def draw_rfcore(drawing):
     draw_dac(dac)
     drawing.add(dac, DAC_X, 0.0, labels=DAC_LABELS)
 
-    # b1 over to the left base, b2 above the tank capacitor to the right base
-    b1_x, b2_x = DAC_X + OP_X, DAC_X + ON_X - 2.0
-    drawing.metal(2, b1_x - 0.2, 14.2, -9.0, 14.6)
-    drawing.metal(2, -9.4, -1.24, -9.0, 14.6)
-    drawing.metal(2, b2_x - 0.2, 14.2, b2_x + 0.2, 23.2)
-    drawing.stack(b2_x, 23.0, 2, 3)
-    drawing.metal(3, b2_x - 0.2, 22.8, 9.4, 23.2)
-    drawing.stack(9.2, 23.0, 2, 3)
-    drawing.metal(2, 9.0, -1.24, 9.4, 23.2)
+    # ISOLATION RESISTORS
+    # The DAC's resistors to b1 and b2 are mirror images under the base drops, so that the bases
+    # carry only short and equal wiring. The long routes from the DAC reach their far heads,
+    # where the resistor's ohms keep their capacitance off the RF path.
+    low = ISO_TOP - ISO_LENGTH - RPPD_HEAD[1]
+    drawing.place("rppd_iso", -BASE_X - 0.25, low)
+    drawing.place("rppd_iso", BASE_X + 0.25, low, mirror=True)
+    for x in (-BASE_X, BASE_X):
+        drawing.stack(x, low + ISO_LENGTH + 0.28, 1, 2, width=0.4, height=0.3)
+    far = low - 0.28
+
+    # op on Metal2 to the left resistor
+    op_x, on_x = DAC_X + OP_X, DAC_X + ON_X
+    drawing.metal(3, op_x - 0.2, 1.6, op_x + 0.2, 2.6)
+    drawing.stack(op_x, 2.4, 2, 3)
+    drawing.metal(2, op_x - 0.2, 2.2, -14.8, 2.6)
+    drawing.metal(2, -15.2, far - 0.2, -14.8, 2.6)
+    drawing.metal(2, -15.2, far - 0.2, -BASE_X + 0.2, far + 0.2)
+    drawing.stack(-BASE_X, far, 1, 2, width=0.4, height=0.3)
+
+    # on over op on Metal3 and Metal4, then under the pair on Metal5 to the right resistor
+    drawing.metal(3, on_x - 0.2, 1.6, on_x + 0.2, 3.6)
+    drawing.metal(3, on_x - 0.2, 3.2, -13.3, 3.6)
+    drawing.stack(-13.5, 3.4, 3, 4)
+    drawing.metal(4, -13.7, far - 2.2, -13.3, 3.6)
+    drawing.stack(-13.5, far - 2.0, 4, 5)
+    drawing.metal(5, -13.7, far - 2.2, BASE_X + 0.2, far - 1.8)
+    drawing.metal(5, BASE_X - 0.2, far - 2.2, BASE_X + 0.2, far + 0.2)
+    drawing.stack(BASE_X, far, 1, 5, width=0.4, height=0.3)
 
     # vss from the periphery trunk to the ground plate on Metal2
     vss_x = DAC_X + VSS_X + 0.2
