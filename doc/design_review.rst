@@ -204,3 +204,18 @@ runs named in the README and in ``doc/failures.md``.
      - serious
      - the plan's CPU table; faults aimed at the dac bench and the layout's DRC
      - run times in the CI log
+   * - The drawn core loaded rf_n more than rf_p (the pins read 0.85 dB and 3.8 deg against
+       0.99 dB and 2.2 deg on the schematic core), so improvement fell to 2.66 dB at slow,
+       10.5 GHz and dac_range to 1.45 dB
+     - serious
+     - the DAC's isolation resistors beside the pair as mirror images; one track span and
+       mirrored feeds for the limiter's bases
+     - ``detector`` bench (balun_amp_db, balun_phase_deg at the core's pins); rows improvement
+       and dac_range
+   * - The common-mode base current reaches the output but not the sense resistor, so no code
+       removes its quadrature: with +2 deg of balun error the floor at slow, 10.5 GHz sat only
+       5.0 dB above mid-scale
+     - serious
+     - the pair's idle current halved, which raised the floor 0.7 to 1.2 dB and cost 0.8 to
+       1.7 dB of gain; the margin at slow, 10.5 GHz stays thin (``doc/failures.md``)
+     - ``whole`` at every corner and band edge (row improvement); ``make balun-sign``

@@ -139,8 +139,8 @@ and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that a
 stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
 
 Two planted faults are checked by the sign-off: `tests/faults/dac_bit5_steering_crossed.patch`
-(the top DAC bit's steering gates crossed) must fail the dac_range row (pending while that row
-fails on the extracted core without it), and
+(the drawn steering pair of the top DAC bit with its drains crossed) must fail the dac_range row,
+and
 `tests/faults/dac_taps_dropped.patch` (substrate taps left out of the DAC array) must fail DRC.
 
 ## Run times

@@ -195,12 +195,26 @@ transistor runs at tt unless said otherwise.
 - Cause: its replica's PMOS followed the beta multiplier, and at slow it sits in triode because vbuf is near 1.03 V.
 - Fix: the replica is fed from the flat reference. Fast runs near 6.6 mA; slow stays near 4.6 mA for want of headroom.
 
-## Improvement under its row on the extracted core (open)
-- Failed: with `signoff/wacod.toml` simulating the extracted core, improvement is 5.99 dB at tt, 10.5 GHz, 2.66 dB at slow, 10.5 GHz and 4.70 dB at fast, 12.5 GHz, under 6 dB (`make signoff` of 23 December 2026 on the sources of the commit that moved the benches to the extracted core). The schematic core gave at least 6.36 dB (sign-off run of 17a697c).
-- Cause, as far as read: at those three points mid-scale is already good (46.7, 53.0 and 49.9 dB), and the calibrated figures (52.7, 55.7 and 54.6 dB) sit a few dB under the floor of the short core runs. On the extracted core the detector's feedthrough offset is -1.96 to -1.98 steps at slow and -0.84 to -0.85 at tt (detector bench), larger than on the schematic, which moves the search's final code off the best one. The drawn core also presents rf_p and rf_n unequally (the detector bench reads the balun at the core's pins as 0.85 dB and 3.2 to 3.7 deg against 1.02 dB and 2.0 deg on the schematic), which changes the mid-scale residual. Neither share is measured yet.
-- Attempts: none yet; the row is listed in `signoff/pending`.
+## Improvement under its row on the extracted core
+- Failed: with `signoff/wacod.toml` simulating the extracted core, improvement was 5.99 dB at tt, 10.5 GHz, 2.66 dB at slow, 10.5 GHz and 4.70 dB at fast, 12.5 GHz, under 6 dB (`make signoff` of 23 December 2026 on the sources of the commit that moved the benches to the extracted core). The schematic core gave at least 6.36 dB (sign-off run of 17a697c).
+- Cause 1, the drawing: the core loaded rf_n more than rf_p. An AC run of the extracted core at tt, code 32, read the balun at the core's pins as 0.85 dB and 3.8 deg against 0.99 dB and 2.2 deg on the schematic core, and removing the extracted capacitors net by net found the sources: b2's route to the DAC was about 37 um longer than b1's (6.3 fF to vss against 3.8 fF), and the limiter's base lb2 carried 2 fF more to vss and 1.2 fF more to idet than lb1. The extra 1.6 deg of quadrature raised the floor at the best code.
+- Cause 2, the pair: short core runs of the extracted core at slow, 10.5 GHz (floor bench, codes 24 to 60) split the floor at the best code. With the balun at +1 dB and +2 deg it is 9.9 steps, at 0 deg 5.0 steps, at -2 deg under 0.1 step, and with no balun error 0.3 step. With +1 dB and 0 deg the sense node nulls to 0.7 (schematic core) and 1.4 steps (extracted) where the output keeps 4.3 and 5.0 steps. The output thus carries a quadrature part that the emitter never sees: the base current that the drive's common-mode part (from the 1 dB error) makes through the devices' capacitances. No bias code removes it, it adds to the balun's own quadrature at +2 deg and cancels it at -2 deg, and it left the floor only 5.0 dB above mid-scale at slow, 10.5 GHz.
+- Attempt 1, a symmetric drawing: the DAC's isolation resistors sit beside the pair as mirror images, so that the bases carry only short, equal stubs; the limiter's bases share one track span and their feeds are mirror images; wider gaps keep lo_p and idet off the input capacitors. The pins read 0.99 dB and 2.5 deg (AC, tt). Whole runs on that drawing gave 8.80 dB at tt, 10.5 GHz, 7.15 dB at fast, 12.5 GHz and 4.90 dB at slow, 10.5 GHz, where the floor bench put the best code's floor at 57.5 dB and mid-scale at 52.3 dB.
+- Attempt 2, the pair's idle current, in short core runs at slow, 10.5 GHz with +2 deg. On the schematic core the bound (floor over mid-scale) is 6.3 dB; twice the idle gave 5.3 dB, half the idle 7.7 dB, and an Nx=1 pair 9.2 dB but -8.3 dB of conversion gain against -3.8 dB. On the extracted core half the idle raised the bound from 5.0 to 6.2 dB. At every corner and band edge it raised the floor by 0.7 to 1.2 dB and lowered the gain by 0.8 to 1.7 dB (worst -9.08 dB at slow, 12.5 GHz).
+- Attempt 3, a base phase offset: 6 and 10 fF more on b1 took the floor at +2 deg from 9.9 to 8.3 and 7.2 steps, but moved the best code 3 and 6 codes up, off the DAC's centre, and gave the -2 deg case 1.8 and 3.1 steps. A larger coupling capacitor on one side (1.2 and 1.44 pF) moved the amplitude at the bases but not the floor.
+- Fix: attempt 1 with half the idle current (80 uA into the replica). Whole runs at slow on the sources of commit bcfee20 gave 6.27 dB at 10.5 GHz (57.99 dB from 51.73 dB at mid-scale, code 49) and 11.27 dB at 12.5 GHz, with -9.11 dB of conversion gain there. The margin at slow, 10.5 GHz stays thin, because the floor there is the common-mode base current's quadrature, which a bias trim cannot reach.
 
-## DAC range under its row on the extracted core (open)
-- Failed: dac_range is 1.45 dB at slow on the extracted core, under 1.5 dB (1.63 dB on the schematic core). The end codes null -1.45 and +1.77 dB of input imbalance.
-- Cause, as far as read: the two null points are 0.16 dB off centre, in the direction of the unequal loading of rf_p and rf_n that the extraction shows; the sense node's step also fell about 4 % at slow with the heavier delay sections. Not confirmed by a run.
-- Attempts: none yet. The planted fault aimed at this row (`tests/faults/dac_bit5_steering_crossed.patch`) is listed as pending with it, since signoff does not count a fault on a row that fails without it.
+## Shared track spans lagged the detector's drive
+- Failed: with every pair of detector nets (limiter bases, LO, gates, ring inputs, filter nodes) on one shared track span, detector_phase read 9.3 and 8.4 deg at tt, 10.5 and 12.5 GHz on the extracted core, against 3.4 to 4.0 deg before.
+- Cause: the shared spans added 4.4 fF to each LO net and 1.8 to 4.4 fF to each gate, which lag the limiter's drive, and 2.4 and 6.9 fF to the ring's inputs.
+- Fix: only the limiter's bases share a span. At slow, 12.5 GHz the phase reads 1.5 deg (6.2 deg with every span shared), and at tt 3.4 to 4.0 deg.
+
+## DAC range under its row on the extracted core
+- Failed: dac_range was 1.45 dB at slow on the extracted core, under 1.5 dB (1.63 dB on the schematic core). The end codes nulled -1.45 and +1.77 dB of input imbalance, 0.16 dB off centre.
+- Cause: the unequal loading of rf_p and rf_n in the drawing (see the improvement entry above), which shifted the amplitude at the core's pins by 0.14 dB.
+- Fix: the symmetric drawing. The dac bench at slow gives -1.576 and +1.627 dB (range 1.576 dB), and -1.555 and +1.611 dB (1.555 dB) with the halved idle current.
+
+## Planted DAC fault caught nothing on the extracted core
+- Failed: the fault that crossed bit 5's steering gates left dac_range at 1.555 dB, the same as without it.
+- Cause: the patch changed `circuit/wacod_dac.sp`, but every bench now simulates the drawn DAC's extraction, so the patched schematic was never simulated.
+- Fix: the patch crosses the drains of bit 5's steering pair in `layout/wacod_rfcore.py`, and the fault redraws the core. The dac bench at slow then gives -0.06 dB.
