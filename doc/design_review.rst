@@ -132,7 +132,7 @@ runs named in the README and in ``doc/failures.md``.
      - 20 uA replica, 1.5 mA limiter with 0.63 V of swing; 6 um switches (10 um until the
        drawn core showed too little gain), which lighten the ring's load on the residual
      - ``detector`` bench, settle_ns and mv_per_step read 22 ns after the code change: on the
-       extracted core settle_ns is 18.9 to 19.0 ns at tt and 20.8 to 21.4 ns at slow and fast,
+       extracted core settle_ns is 19.3 to 19.4 ns at tt and 20.8 to 21.4 ns at slow and fast,
        over the 19 ns aimed at (listed in ``doc/failures.md``)
    * - Detector phase parts at slow: -16.3 deg at slow, 12.5 GHz
      - serious
@@ -183,8 +183,8 @@ runs named in the README and in ``doc/failures.md``.
    * - Noise missing from the search budget (82 uV rms)
      - serious
      - filter at 2.8 pF a side; the sign bench prints the detector and preamp noise in steps
-       beside its margin. Not met on the extracted core: 59.6, 61.6 and 84.3 uV rms at tt,
-       slow and fast; at slow 3 sigma is 2.89 steps against a margin of 2.73 steps
+       beside its margin. Not met on the extracted core: 75.1, 71.9 and 100.1 uV rms at tt,
+       slow and fast; at slow 3 sigma is 3.07 steps against a margin of 2.01 steps
      - ``sign`` bench (noise_uv, noise_3sigma_steps, margin_steps); pending
    * - Comparator gain target unbuildable with two resistively loaded stages
      - serious

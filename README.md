@@ -55,77 +55,84 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below comes from `make signoff`, run on 23 December 2026 on the sources of the commit
-that moved the benches to the drawn core: `signoff/wacod.toml` simulates the extracted netlist of
+Every figure below comes from the `.ci/run` of commit 91ea329 on a clean clone, on 23 December
+2026 (43.5 minutes on 8 cores). `signoff/wacod.toml` simulates the extracted netlist of
 `wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the schematics of the bias,
 comparator and buffer beside it, at the corners of the specification. The table is the one that
 signoff wrote (`build/signoff/wacod/spec/table.md`); signoff's own status words say "on the
-schematic" for every mixed netlist, so they are replaced here by what was simulated. That run ended
-SIGNOFF FAIL only because the two rows that the extracted core misses (improvement, dac_range) and
-the fault aimed at dac_range were not yet in `signoff/pending`; they are now, with their figures.
-The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm and 2.8 pF that
-stand for the detector, so its offset row stays a schematic figure. Rows marked not measured are
-in `signoff/pending` with their reasons.
+schematic" for every mixed netlist, so they are replaced here by what was simulated. The run ended
+SIGNOFF OPEN for `signoff/wacod.toml` and SIGNOFF PASS for `signoff/wacod_rfcore.toml`, with 145
+tests passed. The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
+and 2.8 pF that stand for the detector, so its offset row stays a schematic figure. Rows marked not
+measured are in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 55.801 | dB | tt fin=11500000000.0 | 55.801 | 55.801 | met, extracted core |
-| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 55.28 | dB | tt fin=11500000000.0 sample 3 | 55.28 | 56.437 | met, extracted core |
-| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 46.127 | dB | slow fin=12500000000.0 | 46.127 | 55.707 | met, extracted core |
-| Rejection gained by calibration over the mid-scale code | at least 6 | 2.659 | dB | slow fin=10500000000.0 | 2.659 | 7.8549 | missed, extracted core |
-| Conversion gain at -3 dBm input | at least -10 | -8.4072 | dB | slow fin=12500000000.0 | -8.4072 | -3.0861 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.474 | dB | tt fin=11500000000.0 | 58.474 | 58.474 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.589 | dB | tt fin=11500000000.0 sample 1 | 58.589 | 59.707 | met, extracted core |
+| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.951 | dB | slow fin=12500000000.0 | 49.951 | 57.992 | met, extracted core |
+| Rejection gained by calibration over the mid-scale code | at least 6 | 6.2652 | dB | slow fin=10500000000.0 | 6.2652 | 12.642 | met, extracted core |
+| Conversion gain at -3 dBm input | at least -10 | -9.1071 | dB | slow fin=12500000000.0 | -9.1071 | -4.2767 | met, extracted core |
 | Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.09952 | mV | tt, 3sigma of 30 samples | -0.08432 | 0.09952 | met on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | Distance of the search's final code from the best code, model | at most 4 |  | LSB |  |  |  | not measured |
 | Calibration clocks until the search ends, model | at most 8 |  |  |  |  |  | not measured |
-| Supply current at typical | at most 12 | 11.042 | mA | tt fin=11500000000.0 | 11.042 | 11.042 | met, extracted core |
+| Supply current at typical | at most 12 | 10.48 | mA | tt fin=11500000000.0 | 10.48 | 10.48 | met, extracted core |
 | Model against transistors, mid-scale rejection | at most 3 |  | dB |  |  |  | not measured |
-| Peak voltage at the pair's collectors | at most 1.5 | 1.4472 | V | fast fin=12500000000.0 | 1.1356 | 1.4472 | met, extracted core |
-| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.4521 | dB | slow | 1.4521 | 2.9313 | missed, extracted core |
-| Detector drive against the residual's amplitude axis | at most 10 | 4.6952 | deg | fast fin=10500000000.0 | 1.2508 | 4.6952 | met, extracted core |
-| Detector output per DAC step at typical | at least 0.1 | 0.1126 | mV | tt fin=12500000000.0 | 0.1126 | 0.1216 | met, extracted core |
-| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.8658 | mA | tt | 1.8658 | 1.9729 | met, extracted core |
+| Peak voltage at the pair's collectors | at most 1.5 | 1.4171 | V | fast fin=12500000000.0 | 1.1289 | 1.4171 | met, extracted core |
+| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.5545 | dB | slow | 1.5545 | 2.9729 | met, extracted core |
+| Detector drive against the residual's amplitude axis | at most 10 | 4.3709 | deg | fast fin=10500000000.0 | 1.2003 | 4.3709 | met, extracted core |
+| Detector output per DAC step at typical | at least 0.1 | 0.1024 | mV | tt fin=12500000000.0 | 0.1024 | 0.1105 | met, extracted core |
+| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4327 | mA | fast | 1.4327 | 1.6293 | met, extracted core |
 | Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
 | Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Rejection after calibration, stretch | at least 52 | 46.127 | dB | slow fin=12500000000.0 | 46.127 | 55.707 | missed, extracted core (stretch) |
+| Rejection after calibration, stretch | at least 52 | 49.951 | dB | slow fin=12500000000.0 | 49.951 | 57.992 | missed, extracted core (stretch) |
 | Rejection held across a 60 C step without recalibration, model | at least 45 |  | dB |  |  |  | not measured (stretch) |
-| Rejection at the mid-scale code | no limit | 46.74 | dB | tt fin=10500000000.0 | 39.795 | 53.048 | measured, extracted core (stretch) |
-| Third-harmonic rejection after calibration | no limit | 36.863 | dB | tt fin=10500000000.0 | 33.749 | 39.256 | measured, extracted core (stretch) |
+| Rejection at the mid-scale code | no limit | 45.006 | dB | tt fin=10500000000.0 | 38.683 | 51.727 | measured, extracted core (stretch) |
+| Third-harmonic rejection after calibration | no limit | 36.104 | dB | tt fin=10500000000.0 | 32.806 | 38.591 | measured, extracted core (stretch) |
 
-At tt and 11.5 GHz the search ends with 55.8 dB of rejection, from 53.1 dB at mid-scale, and
-11.04 mA from the supply. Improvement misses its 6 dB at three points where mid-scale is already
-good: 5.99 dB at tt, 10.5 GHz, 2.66 dB at slow, 10.5 GHz and 4.70 dB at fast, 12.5 GHz
+At tt and 11.5 GHz the search ends at code 45 with 58.5 dB of rejection, from 52.2 dB at
+mid-scale, and 10.48 mA from the supply. Improvement is at least 6.27 dB, at slow, 10.5 GHz, where
+the margin stays thin: with the balun's +2 deg the floor at the best code there is the quadrature of
+the base current that the drive's common-mode part makes, which no bias code removes
 (`doc/failures.md`). The sign bench of the same run found the best code from the output phasors at
-39 (tt), 48 (slow) and 41 (fast), and printed the detector and preamp noise (a .noise estimate,
-since ngspice devices are silent in transient) as 59.6, 61.6 and 84.3 uV rms, which is 1.97, 2.89
-and 1.93 steps at 3 sigma against a margin of 2.32, 2.73 and 2.71 steps four codes from the best
-one. The detector bench gives 0.113 to 0.122 mV a step at tt, 0.074 to 0.080 at slow and 0.151 to
-0.163 at fast, with a feedthrough offset of -0.84 to -0.85, -1.96 to -1.98 and -0.32 to -0.35 steps.
+44 (tt), 52 (slow) and 41 (fast), and printed the detector and preamp noise (a .noise estimate,
+since ngspice devices are silent in transient) as 75.1, 71.9 and 100.1 uV rms, which is 2.15, 3.07
+and 2.21 steps at 3 sigma against a margin of 2.96, 2.01 and 2.85 steps four codes from the best
+one. The detector bench gives 0.102 to 0.111 mV a step at tt, 0.071 to 0.076 at slow and 0.131 to
+0.143 at fast, with a feedthrough offset of -0.62 to -0.67, -1.54 to -1.65 and -0.22 to -0.26 steps,
+and reads the balun at the core's pins as 0.98 to 1.00 dB and 2.36 to 2.50 deg.
 
-On the schematic core (sign-off run of commit 17a697c) every binding row that has a bench was met:
-rejection 50.9 to 58.8 dB, improvement at least 6.36 dB, gain at least -8.24 dB, dac_range at least
-1.63 dB. Short core runs at fixed codes on the schematic (`make balun-sign` on commit 53f66c8) give
-at least 51.6 dB at the best code at every corner and band edge, with the balun's +2 deg phase
-error, which left a larger residual than -2 deg in all six, so the whole bench runs +2 deg.
+On the schematic core (sign-off run of commit 17a697c, before the drawing and the halved idle
+current of the pair) every binding row that has a bench was met: rejection 50.9 to 58.8 dB,
+improvement at least 6.36 dB, gain at least -8.24 dB, dac_range at least 1.63 dB. Short core runs
+at fixed codes on the schematic (`make balun-sign` on commit 53f66c8) gave at least 51.6 dB at the
+best code at every corner and band edge, with the balun's +2 deg phase error, which left a larger
+residual than -2 deg in all six, so the whole bench runs +2 deg. On the extracted core of commit
+bcfee20 the floor bench gives 50.6 dB at slow, 12.5 GHz and 51.7 to 58.1 dB elsewhere.
 `doc/crossings.md` records each block's shortest bench at five crossings of the ranges on the
-schematic core of commit 53f66c8, with three misses that are not mended yet.
+schematic core of commit 53f66c8, with three misses that are not mended yet; it was not rerun on
+the extracted core.
 
 ### Drawn core
 
 `layout/wacod_rfcore.py` draws the pair with its sense resistor, the DAC in a common-centroid array
 with dummies, and the detector with its four ring switches and its limiter pair symmetric, from the
-kit's PCells. `signoff run signoff/wacod_rfcore.toml` checks it with the kit's DRC deck, LVS and a
-capacitance extraction, and runs the detector bench on the extracted netlist. Run on the same
-sources on 23 December 2026, it ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted DRC
-fault caught, and detector_phase on the extracted core of 1.26 to 4.70 deg over the three corners
-and both band edges (worst at fast, 10.5 GHz). The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
-ring switches and lower-ohm delay sections brought it to 0.122 and 0.113 mV (`doc/failures.md`).
-`make sense-ohms` (run on commit 53f66c8) extracts the core once with resistance and finds 0.604 ohm
-in series with the 16.2 ohm sense resistor (3.7 %).
+kit's PCells. The DAC's isolation resistors sit beside the pair as mirror images, so that b1 and b2
+carry short, equal wiring, and the limiter's bases share one track span. `signoff run
+signoff/wacod_rfcore.toml` checks the drawing with the kit's DRC deck, LVS and a capacitance
+extraction, and runs the detector bench on the extracted netlist. In the `.ci/run` named under
+Results it ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted DRC fault caught, and
+detector_phase on the extracted core of 1.26 to 4.37 deg over the three corners and both band
+edges (worst at fast, 10.5 GHz). The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
+ring switches and lower-ohm delay sections brought it above 0.1 mV (`doc/failures.md`), and it is
+0.102 to 0.111 mV in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
+with resistance and finds 0.604 ohm in series with the 16.2 ohm sense resistor (3.7 %); it was not
+rerun on the present drawing, whose pair and sense resistor are unchanged.
 
 ![RF core layout](doc/wacod_rfcore.png)
 
@@ -151,17 +158,22 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
-With the extracted core, `signoff run signoff/wacod.toml` took 31 minutes on 8 cores in the
-`make signoff` named under Results (233 CPU-minutes). Wall time of each run, all started together:
+The `.ci/run` named under Results took 43.5 minutes on 8 cores and 298 CPU-minutes, 2581 s of it in
+the two `signoff run` commands and 11 s in the tests. Wall time of each bench run, all started
+together:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 7 corners and band edges, 3 mismatch samples | 9 to 14 min (fast the longest) |
-| sign | 3 | 11 min |
-| dac | 3 | 6 min |
-| detector | 6 | 3 to 4 min |
-| startup | 3 | 3 min |
+| whole | 7 corners and band edges, 3 mismatch samples | 12 to 20 min (fast the longest) |
+| sign | 3 | 14 min |
+| dac | 3 | 8 min |
+| detector | 6 | 4 to 6 min |
+| startup | 3 | 5 min |
 | comparator | 30 samples | under 1 min |
+| planted DAC fault (dac bench redone on the redrawn core) | 3 | 4 min for the three |
+| drawn core's detector bench | 6 | 3.5 to 4.5 min |
+
+The run is close to its 45 minute budget; the whole runs at fast set its length.
 
 On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
 with whole runs of 6.5 to 11 minutes. The drawn core's configuration adds about 5 minutes (its six

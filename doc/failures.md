@@ -203,6 +203,7 @@ transistor runs at tt unless said otherwise.
 - Attempt 2, the pair's idle current, in short core runs at slow, 10.5 GHz with +2 deg. On the schematic core the bound (floor over mid-scale) is 6.3 dB; twice the idle gave 5.3 dB, half the idle 7.7 dB, and an Nx=1 pair 9.2 dB but -8.3 dB of conversion gain against -3.8 dB. On the extracted core half the idle raised the bound from 5.0 to 6.2 dB. At every corner and band edge it raised the floor by 0.7 to 1.2 dB and lowered the gain by 0.8 to 1.7 dB (worst -9.08 dB at slow, 12.5 GHz).
 - Attempt 3, a base phase offset: 6 and 10 fF more on b1 took the floor at +2 deg from 9.9 to 8.3 and 7.2 steps, but moved the best code 3 and 6 codes up, off the DAC's centre, and gave the -2 deg case 1.8 and 3.1 steps. A larger coupling capacitor on one side (1.2 and 1.44 pF) moved the amplitude at the bases but not the floor.
 - Fix: attempt 1 with half the idle current (80 uA into the replica). Whole runs at slow on the sources of commit bcfee20 gave 6.27 dB at 10.5 GHz (57.99 dB from 51.73 dB at mid-scale, code 49) and 11.27 dB at 12.5 GHz, with -9.11 dB of conversion gain there. The margin at slow, 10.5 GHz stays thin, because the floor there is the common-mode base current's quadrature, which a bias trim cannot reach.
+- Cost, not mended: with the drawing and the halved idle current together the sign bench's noise estimate rose from 59.6, 61.6 and 84.3 uV rms to 75.1, 71.9 and 100.1 uV rms at tt, slow and fast, and its margin at slow fell from 2.73 to 2.01 steps against 3.07 steps of noise at 3 sigma (`.ci/run` of commit 91ea329). Which change raised it has not been split; it stays in `signoff/pending` (search_noise).
 
 ## Shared track spans lagged the detector's drive
 - Failed: with every pair of detector nets (limiter bases, LO, gates, ring inputs, filter nodes) on one shared track span, detector_phase read 9.3 and 8.4 deg at tt, 10.5 and 12.5 GHz on the extracted core, against 3.4 to 4.0 deg before.
