@@ -115,8 +115,9 @@ best code at every corner and band edge, with the balun's +2 deg phase error, wh
 residual than -2 deg in all six, so the whole bench runs +2 deg. On the extracted core of commit
 bcfee20 the floor bench gives 50.6 dB at slow, 12.5 GHz and 51.7 to 58.1 dB elsewhere.
 `doc/crossings.md` records each block's shortest bench at five crossings of the ranges on the
-schematic core of commit 53f66c8, with three misses that are not mended yet; it was not rerun on
-the extracted core.
+extracted core (`make crossings` on commit d19fdc2), with three misses that are not mended yet:
+-13.16 dB of gain at ss, 105 C, 1.08 V, 12.5 GHz, a 1.513 V collector peak at ff, -40 C, 1.32 V,
+12.5 GHz, and the detector's gain under 0.1 mV a step at three crossings.
 
 ### Drawn core
 
