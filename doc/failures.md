@@ -206,7 +206,7 @@ transistor runs at tt unless said otherwise.
 - Cost, not mended: with the drawing and the halved idle current together the sign bench's noise estimate rose from 59.6, 61.6 and 84.3 uV rms to 75.1, 71.9 and 100.1 uV rms at tt, slow and fast, and its margin at slow fell from 2.73 to 2.01 steps against 3.07 steps of noise at 3 sigma (`.ci/run` of commit 91ea329). Which change raised it has not been split; it stays in `signoff/pending` (search_noise).
 
 ## Shared track spans lagged the detector's drive
-- Failed: with every pair of detector nets (limiter bases, LO, gates, ring inputs, filter nodes) on one shared track span, detector_phase read 9.3 and 8.4 deg at tt, 10.5 and 12.5 GHz on the extracted core, against 3.4 to 4.0 deg before.
+- Failed: with every pair of detector nets (limiter bases, LO, gates, ring inputs, filter nodes) on one shared track span, detector_phase read 9.3 and 8.4 deg at tt, 10.5 and 12.5 GHz on the extracted core, against 3.4 to 4.0 deg with only the limiter's bases on a shared span.
 - Cause: the shared spans added 4.4 fF to each LO net and 1.8 to 4.4 fF to each gate, which lag the limiter's drive, and 2.4 and 6.9 fF to the ring's inputs.
 - Fix: only the limiter's bases share a span. At slow, 12.5 GHz the phase reads 1.5 deg (6.2 deg with every span shared), and at tt 3.4 to 4.0 deg.
 
