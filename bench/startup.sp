@@ -1,11 +1,11 @@
-WACOD start-up: 10 us supply ramp with no drive, then -3 dBm on
+WACOD start-up: 10 us supply ramp with no drive, 1.5 us of settling, then -3 dBm on
 .include $ROOT/circuit/wacod_core.sp
 
 .include $ROOT/bench/harness.sp
 
 * SUPPLY RAMP AND DRIVE
-* the drive starts 0.5 us after the ramp has ended, at mid-band
-.param fin=11.5e9 drive_delay=10.5u
+* the drive starts after the 1.5 us settling window, at mid-band
+.param fin=11.5e9 drive_delay=11.5u
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * The corner at drive-on is a breakpoint that shortens the step there. Without it the 10 ns steps
@@ -28,41 +28,62 @@ xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_co
 
 .control
 set num_threads=1
-tran 2p 10.6u 0 10n
+tran 2p 11.6u 0 10n
 
 * PAIR CURRENT, 50 ns WITH DRIVE
-meas tran pair_avg avg i(vcoil) from=10.55u to=10.6u
+meas tran pair_avg avg i(vcoil) from=11.55u to=11.6u
 let pair_ma = 1000*pair_avg
 echo "pair_ma = $&pair_ma"
 
+* SETTLING WINDOW
+* From the end of the ramp to just before the drive. A branch that never starts, or that is still
+* outside 5 % of its final value in the window's last 50 ns, reads 1000 ns past the window.
+let window_ns = 1490
+let late_ns = window_ns - 50
+let beyond_ns = window_ns + 1000
+
+* TYPICAL REFERENCE VOLTAGES
+* Final values of this bench at tt (schematic bias cell, extracted RF core). A branch that ends
+* under half of its own has not started.
+let nr_typical = 0.0839
+let pte_typical = 0.0551
+let fte_typical = 0.0560
+
 * REFERENCE SETTLING
 * Each reference shows as the voltage across its own resistor: the beta multiplier (pair and buffer
-* replicas), the PTAT cell (DAC unit and limiter) and the flat cell (comparator tails). Its final
-* value is read just before the drive; the slowest one's settling is the figure.
-meas tran nr_final find v(xcore.xbias.nr) at=10.49u
-let nr_error = abs(v(xcore.xbias.nr) - nr_final) - 0.05*nr_final
-let nr_outside = (time ge 10u) * (time le 10.49u) * (nr_error gt 0) * (time - 10u)
-let settle_nr_ns = abs(1e9*vecmax(nr_outside))
+* replicas), the PTAT cell (DAC unit and limiter) and the flat cell (comparator tails). The slowest
+* one's settling is the figure.
+meas tran nr_final avg v(xcore.xbias.nr) from=11.44u to=11.49u
+let nr_error = abs(v(xcore.xbias.nr) - nr_final) - 0.05*abs(nr_final)
+let nr_outside = (time ge 10u) * (time le 11.49u) * (nr_error gt 0) * (time - 10u)
+let nr_last_ns = abs(1e9*vecmax(nr_outside))
+let nr_failed = ((nr_final lt 0.5*nr_typical) + (nr_last_ns gt late_ns)) gt 0
+let settle_nr_ns = nr_failed*beyond_ns + (1 - nr_failed)*nr_last_ns
 let ref_nr_mv = 1000*nr_final
 echo "settle_nr_ns = $&settle_nr_ns"
 echo "ref_nr_mv = $&ref_nr_mv"
 
-meas tran pte_final find v(xcore.xbias.pte) at=10.49u
-let pte_error = abs(v(xcore.xbias.pte) - pte_final) - 0.05*pte_final
-let pte_outside = (time ge 10u) * (time le 10.49u) * (pte_error gt 0) * (time - 10u)
-let settle_pte_ns = abs(1e9*vecmax(pte_outside))
+meas tran pte_final avg v(xcore.xbias.pte) from=11.44u to=11.49u
+let pte_error = abs(v(xcore.xbias.pte) - pte_final) - 0.05*abs(pte_final)
+let pte_outside = (time ge 10u) * (time le 11.49u) * (pte_error gt 0) * (time - 10u)
+let pte_last_ns = abs(1e9*vecmax(pte_outside))
+let pte_failed = ((pte_final lt 0.5*pte_typical) + (pte_last_ns gt late_ns)) gt 0
+let settle_pte_ns = pte_failed*beyond_ns + (1 - pte_failed)*pte_last_ns
 let ref_pte_mv = 1000*pte_final
 echo "settle_pte_ns = $&settle_pte_ns"
 echo "ref_pte_mv = $&ref_pte_mv"
 
-meas tran fte_final find v(xcore.xbias.fte) at=10.49u
-let fte_error = abs(v(xcore.xbias.fte) - fte_final) - 0.05*fte_final
-let fte_outside = (time ge 10u) * (time le 10.49u) * (fte_error gt 0) * (time - 10u)
-let settle_fte_ns = abs(1e9*vecmax(fte_outside))
+meas tran fte_final avg v(xcore.xbias.fte) from=11.44u to=11.49u
+let fte_error = abs(v(xcore.xbias.fte) - fte_final) - 0.05*abs(fte_final)
+let fte_outside = (time ge 10u) * (time le 11.49u) * (fte_error gt 0) * (time - 10u)
+let fte_last_ns = abs(1e9*vecmax(fte_outside))
+let fte_failed = ((fte_final lt 0.5*fte_typical) + (fte_last_ns gt late_ns)) gt 0
+let settle_fte_ns = fte_failed*beyond_ns + (1 - fte_failed)*fte_last_ns
 let ref_fte_mv = 1000*fte_final
 echo "settle_fte_ns = $&settle_fte_ns"
 echo "ref_fte_mv = $&ref_fte_mv"
 
+* SLOWEST BRANCH
 let settle_ns = max(settle_nr_ns, max(settle_pte_ns, settle_fte_ns))
 echo "settle_ns = $&settle_ns"
 .endc

@@ -81,7 +81,7 @@ transistor runs at tt unless said otherwise.
 ## Flat reference stayed off at slow
 - Failed: in the startup bench at slow the new flat reference (delta-Vbe over rsil) read 2.5 uV across its resistor after the ramp, so the comparator had no tail current.
 - Cause: its start-up sensed the diode's Vbe. At -40 C the leakage of the wide PMOS mirror lifts an unbiased npn13G2 diode above the sense device's threshold at nanoamps, so the start-up let go before the cell ran.
-- Fix: each delta-Vbe cell's start-up senses a small copy of its own current against a weak pull-down and feeds the diode until that copy appears. Both cells start at tt, slow and fast.
+- Fix: each delta-Vbe cell's start-up senses a small copy of its own current against a weak pull-down and feeds the diode until that copy appears. Both cells start at tt, slow and fast, and since the startup bench judges every branch (entry below) its runs at tt, slow and fast show each of them within 5 % of its final value by the end of the supply ramp.
 
 ## Comparator reference off by 25 % through its mirror
 - Failed: the flat cell ran at 52 uA, so a fifth of it should reach the comparator, but the comparator's diode took 12.7 uA at tt.
@@ -219,3 +219,8 @@ transistor runs at tt unless said otherwise.
 - Failed: the fault that crossed bit 5's steering gates left dac_range at 1.555 dB, the same as without it.
 - Cause: the patch changed `circuit/wacod_dac.sp`, but every bench now simulates the drawn DAC's extraction, so the patched schematic was never simulated.
 - Fix: the patch crosses the drains of bit 5's steering pair in `layout/wacod_rfcore.py`, and the fault redraws the core. The dac bench at slow then gives -0.06 dB.
+
+## Start-up row could not fail
+- Failed: `startup_time` read 0.0 ns at every corner, and it would have read 0 ns for a reference that never started.
+- Cause: the bench compared each reference only with its own value 0.49 us after the ramp, over a window shorter than the row's 1000 ns, so a dead reference read 0 against 0. The PTAT and flat cells were printed but judged by nothing.
+- Fix: a 1.49 us window before the drive comes on, every branch (beta multiplier, PTAT cell, flat cell) held against half of its typical value, and 2490 ns (the window plus 1000 ns) for a branch that is dead or still outside 5 % in the window's last 50 ns. The clean design reads 0 ns at tt, slow and fast. With the flat cell's start-up device removed (`tests/faults/flat_startup_missing.patch`) the flat cell stays off at slow (4.6 uV, 2490 ns) and starts on leakage 1417 ns after the ramp at tt, so the row fails at both. At fast it still starts within the ramp (startup bench runs on the working tree before the commit that planted the fault).
