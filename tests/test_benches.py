@@ -5,9 +5,8 @@ import numpy as np
 import pytest
 
 import core_runs
-import dac_bench
+import core_figures
 import detector_post
-import sign_bench
 from whole_post import PostError
 
 FIN = 11.5e9
@@ -230,22 +229,22 @@ def test_detector_main_prints_figures(tmp_path, capsys):
 
 def test_null_imbalance_known_answer():
     # residual grows along +x with the p side's excess; the code cancels 2.2 dB of it
-    phasors = {level: complex(0.1e-3 * (level - 2.2), 0.05e-3) for level in dac_bench.IMBALANCES_DB}
-    assert dac_bench.null_imbalance(phasors) == pytest.approx(2.2, abs=1e-9)
-    phasors = {level: complex(-0.2e-3 * (level + 1.1), 0.05e-3) for level in dac_bench.IMBALANCES_DB}
-    assert dac_bench.null_imbalance(phasors) == pytest.approx(-1.1, abs=1e-9)
+    phasors = {level: complex(0.1e-3 * (level - 2.2), 0.05e-3) for level in core_figures.IMBALANCES_DB}
+    assert core_figures.null_imbalance(phasors) == pytest.approx(2.2, abs=1e-9)
+    phasors = {level: complex(-0.2e-3 * (level + 1.1), 0.05e-3) for level in core_figures.IMBALANCES_DB}
+    assert core_figures.null_imbalance(phasors) == pytest.approx(-1.1, abs=1e-9)
 
 
 def test_null_imbalance_outside_sweep_fails():
-    phasors = {level: complex(0.1e-3 * (level - 7.0), 0.0) for level in dac_bench.IMBALANCES_DB}
+    phasors = {level: complex(0.1e-3 * (level - 7.0), 0.0) for level in core_figures.IMBALANCES_DB}
     with pytest.raises(ValueError):
-        dac_bench.null_imbalance(phasors)
+        core_figures.null_imbalance(phasors)
 
 
 def test_null_imbalance_flat_fails():
-    phasors = {level: complex(0.1e-3, 0.0) for level in dac_bench.IMBALANCES_DB}
+    phasors = {level: complex(0.1e-3, 0.0) for level in core_figures.IMBALANCES_DB}
     with pytest.raises(core_runs.RunError):
-        dac_bench.null_imbalance(phasors)
+        core_figures.null_imbalance(phasors)
 
 
 # SIGN DECISIONS
@@ -253,29 +252,29 @@ def test_null_imbalance_flat_fails():
 def comp_wave(levels, vdd=1.2):
     time = np.linspace(0, 70e-9, 7001)
     comp = np.zeros_like(time)
-    for edge, level in zip(sign_bench.DECISION_EDGES_NS, levels):
+    for edge, level in zip(core_figures.DECISION_EDGES_NS, levels):
         comp[time > (edge + 0.5) * 1e-9] = vdd * level
     return time, comp
 
 
 def test_decisions_read_each_edge():
     time, comp = comp_wave([1, 0, 1])
-    assert sign_bench.decisions(time, comp, 1.2) == [True, False, True]
+    assert core_figures.decisions(time, comp, 1.2) == [True, False, True]
     time, comp = comp_wave([0, 1, 1])
-    assert sign_bench.decisions(time, comp, 1.2) == [False, True, True]
+    assert core_figures.decisions(time, comp, 1.2) == [False, True, True]
 
 
 def test_decisions_between_rails_fail():
     time, comp = comp_wave([1, 0.5, 1])
     with pytest.raises(core_runs.RunError):
-        sign_bench.decisions(time, comp, 1.2)
+        core_figures.decisions(time, comp, 1.2)
 
 
 def test_signed_margin():
     time = np.linspace(0, 70e-9, 701)
     det = np.full_like(time, 0.3e-3)
-    assert sign_bench.signed_margin_mv(time, det, True) == pytest.approx(0.3)
-    assert sign_bench.signed_margin_mv(time, det, False) == pytest.approx(-0.3)
+    assert core_figures.signed_margin_mv(time, det, True) == pytest.approx(0.3)
+    assert core_figures.signed_margin_mv(time, det, False) == pytest.approx(-0.3)
 
 
 def test_code_sources_out_of_range_fail():

@@ -3,19 +3,19 @@ import math
 import pytest
 
 import core_runs
-import sign_bench
+import core_figures
 
 
 # DETECTOR STEP
 
 def test_detector_step_known_answer():
-    assert sign_bench.detector_step_mv(0.5, -0.3) == pytest.approx(0.1)
-    assert sign_bench.detector_step_mv(0.9, 0.1) == pytest.approx(0.1)
+    assert core_figures.detector_step_mv(0.5, -0.3, 4) == pytest.approx(0.1)
+    assert core_figures.detector_step_mv(0.9, 0.1, 4) == pytest.approx(0.1)
 
 
 def test_detector_step_wrong_way_fails():
     with pytest.raises(core_runs.RunError):
-        sign_bench.detector_step_mv(-0.3, 0.5)
+        core_figures.detector_step_mv(-0.3, 0.5, 4)
 
 
 # NOISE SUM
@@ -23,15 +23,15 @@ def test_detector_step_wrong_way_fails():
 def test_noise_replaces_the_source_share():
     detector = {"noise_uv": 40.0}
     comparator = {"noise_uv": 50.0, "noise_source_uv": 30.0}
-    assert sign_bench.noise_uv(detector, comparator) == pytest.approx(math.sqrt(40.0 ** 2 + 40.0 ** 2))
+    assert core_figures.noise_uv(detector, comparator) == pytest.approx(math.sqrt(40.0 ** 2 + 40.0 ** 2))
     # the two decks are not interchangeable
-    assert sign_bench.noise_uv({"noise_uv": 50.0}, {"noise_uv": 40.0, "noise_source_uv": 30.0}) == pytest.approx(
+    assert core_figures.noise_uv({"noise_uv": 50.0}, {"noise_uv": 40.0, "noise_source_uv": 30.0}) == pytest.approx(
         math.sqrt(50.0 ** 2 + 40.0 ** 2 - 30.0 ** 2))
 
 
 def test_noise_source_over_total_fails():
     with pytest.raises(core_runs.RunError):
-        sign_bench.noise_uv({"noise_uv": 40.0}, {"noise_uv": 30.0, "noise_source_uv": 50.0})
+        core_figures.noise_uv({"noise_uv": 40.0}, {"noise_uv": 30.0, "noise_source_uv": 50.0})
 
 
 # PRINTED FIGURES

@@ -1,67 +1,19 @@
 #!/usr/bin/env python3
-import math
+import pathlib
 import sys
 
-import numpy as np
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-import core_runs
-import search
-import spectrum
+import core_figures  # noqa: E402
+import core_runs  # noqa: E402
+import search  # noqa: E402
 
 FIN = 11.5e9                     # the sign row has no band edges, so it runs at mid-band
-SEARCH_CODES = (24, 36, 48, 60)
 SEARCH_STOP_NS = 12.0
 DISTANCE = 4
-DECISION_EDGES_NS = (25.0, 45.0, 65.0)   # the first edge, at 5 ns, comes before any auto-zero
 CLOCKED_STOP_NS = 70.0
-READ_AFTER_EDGE_NS = 2.0
 NOISE_DECKS = {"detector": core_runs.ROOT / "bench/detector_noise.sp",
                "comparator": core_runs.ROOT / "bench/comparator_noise.sp"}
-
-
-def best_code_from_output(waves, fin):
-    codes, residuals = [], []
-    for code in SEARCH_CODES:
-        time, value = waves[f"search_{code}"]["out"]
-        codes.append(code)
-        residuals.append(spectrum.harmonics(time, value, fin, [1], min_periods=8)[0])
-    return search.best_code(codes, residuals)
-
-
-def decisions(time, comp, vdd):
-    """comp read 2 ns after each rising clock edge, when valid has risen and the SR latch holds."""
-    levels = np.interp([edge + READ_AFTER_EDGE_NS for edge in DECISION_EDGES_NS], time * 1e9, comp)
-    if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
-        raise core_runs.RunError(f"comp sits between the rails at a decision: {levels}")
-    return [bool(level > vdd / 2) for level in levels]
-
-
-def signed_margin_mv(time, det, wanted):
-    """Mean detector output once the first decision is near, positive when it points the right way."""
-    settled = det[time > (DECISION_EDGES_NS[0] - 5.0) * 1e-9]
-    if settled.size == 0:
-        raise core_runs.RunError("no detector output before the first decision")
-    return 1e3 * float(np.mean(settled)) * (1 if wanted else -1)
-
-
-def detector_step_mv(low_mv, high_mv):
-    """Detector output per code from the mean outputs DISTANCE steps below and above the best code."""
-    step = (low_mv - high_mv) / (2 * DISTANCE)
-    if step <= 0:
-        raise core_runs.RunError(f"detector output does not fall with the code ({step:.4g} mV a step)")
-    return step
-
-
-def noise_uv(detector, comparator):
-    """Detector and preamp noise at the decision, rms.
-
-    The comparator deck models the detector as a plain RC source; its share is taken out and the
-    detector deck's own figure put in its place.
-    """
-    own = comparator["noise_uv"] ** 2 - comparator["noise_source_uv"] ** 2
-    if own < 0:
-        raise core_runs.RunError("the comparator's source noise exceeds its total")
-    return math.sqrt(detector["noise_uv"] ** 2 + own)
 
 
 def main():
@@ -72,10 +24,11 @@ def main():
 
     # BEST CODE FROM OUTPUT PHASORS
     jobs = []
-    for code in SEARCH_CODES:
+    for code in core_figures.SEARCH_CODES:
         name = f"search_{code}"
         jobs.append((name, core_runs.core_deck(name, code, fin, vdd, header, netlist, SEARCH_STOP_NS, probes=("out",)), ("out",)))
-    best = best_code_from_output(core_runs.run_many(jobs, folder), fin)
+    runs = core_runs.run_many(jobs, folder)
+    best, _ = core_figures.output_fit({code: runs[f"search_{code}"] for code in core_figures.SEARCH_CODES}, fin)
     low, high = best.code - DISTANCE, best.code + DISTANCE
     print(f"best_code = {best.code}")
     # output fundamental per code and the quadrature residual that no code removes
@@ -96,11 +49,11 @@ def main():
     wrong, margins = 0, []
     for code, wanted in ((low, True), (high, False)):
         time, comp = waves[f"clocked_{code}"]["comp"]
-        wrong += sum(decision != wanted for decision in decisions(time, comp, vdd))
+        wrong += sum(decision != wanted for decision in core_figures.decisions(time, comp, vdd))
         time, det = waves[f"clocked_{code}"]["det"]
-        margins.append((f"code {code}", signed_margin_mv(time, det, wanted)))
+        margins.append((f"code {code}", core_figures.signed_margin_mv(time, det, wanted)))
     margin = search.worst(margins, "min")[1]
-    step = detector_step_mv(margins[0][1], -margins[1][1])
+    step = core_figures.detector_step_mv(margins[0][1], -margins[1][1], DISTANCE)
     print(f"wrong_decisions = {wrong}")
     print(f"margin_mv = {margin:.4f}")
     print(f"detector_step_mv = {step:.4f}")
@@ -113,7 +66,7 @@ def main():
         text = core_runs.simulate(deck, f"noise_{block}", folder)
         names = ("noise_uv", "noise_source_uv") if block == "comparator" else ("noise_uv",)
         figures[block] = core_runs.printed(text, names)
-    noise = noise_uv(figures["detector"], figures["comparator"])
+    noise = core_figures.noise_uv(figures["detector"], figures["comparator"])
     print(f"noise_uv = {noise:.4f}")
     print(f"noise_3sigma_steps = {3e-3 * noise / step:.4f}")
     print(f"margin_steps = {margin / step:.4f}")

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 import pytest
 
-import floor_runs
+import core_figures
 
 FIN = 11.5e9
 CODES = (24, 36, 48, 60)
@@ -44,7 +44,7 @@ def waves(tank_swing=0.09, bc_swing=0.2):
 
 
 def test_known_floor_gain_and_code():
-    found = floor_runs.figures(waves(), FIN)
+    found = core_figures.floor_figures(waves(), FIN)
     assert found["best_code"] == 40
     residual = abs(-0.3 * 20e-6 + 1j * QUADRATURE)
     assert found["floor_db"] == pytest.approx(20 * math.log10(SECOND / residual), abs=0.02)
@@ -54,12 +54,12 @@ def test_known_floor_gain_and_code():
 
 
 def test_peak_is_the_highest_of_either_node():
-    assert floor_runs.figures(waves(tank_swing=0.2, bc_swing=0.05), FIN)["collector_peak_v"] == pytest.approx(1.51, abs=1e-3)
-    assert floor_runs.figures(waves(tank_swing=0.05, bc_swing=0.3), FIN)["collector_peak_v"] == pytest.approx(1.51, abs=1e-3)
+    assert core_figures.floor_figures(waves(tank_swing=0.2, bc_swing=0.05), FIN)["collector_peak_v"] == pytest.approx(1.51, abs=1e-3)
+    assert core_figures.floor_figures(waves(tank_swing=0.05, bc_swing=0.3), FIN)["collector_peak_v"] == pytest.approx(1.51, abs=1e-3)
     runs = waves()
     time, value = runs[60]["tank"]
     runs[60]["tank"] = (time, value + 0.1)
-    assert floor_runs.figures(runs, FIN)["collector_peak_v"] == pytest.approx(1.50, abs=1e-3)
+    assert core_figures.floor_figures(runs, FIN)["collector_peak_v"] == pytest.approx(1.50, abs=1e-3)
 
 
 def test_floor_follows_the_residual_not_its_sign():
@@ -67,16 +67,16 @@ def test_floor_follows_the_residual_not_its_sign():
     for code in CODES:
         time, value = runs[code]["out"]
         runs[code]["out"] = (time, value - 2 * tone(time, OFFSET + STEP * code, 1))
-    found = floor_runs.figures(runs, FIN)
+    found = core_figures.floor_figures(runs, FIN)
     assert found["best_code"] == 40
-    assert found["floor_db"] == pytest.approx(floor_runs.figures(waves(), FIN)["floor_db"], abs=0.02)
+    assert found["floor_db"] == pytest.approx(core_figures.floor_figures(waves(), FIN)["floor_db"], abs=0.02)
 
 
 def test_missing_probe_fails():
     runs = waves()
     del runs[36]["bc"]
     with pytest.raises(ValueError, match="bc"):
-        floor_runs.figures(runs, FIN)
+        core_figures.floor_figures(runs, FIN)
 
 
 @pytest.mark.parametrize("garble", ["nan", "short", "one code"])
@@ -93,14 +93,14 @@ def test_garbled_runs_fail(garble):
     else:
         runs = {24: runs[24]}
     with pytest.raises(ValueError):
-        floor_runs.figures(runs, FIN)
+        core_figures.floor_figures(runs, FIN)
 
 
 def test_bench_without_input_frequency_fails(tmp_path):
     environ = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
     environ.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.sp"),
                    SIGNOFF_NETLIST=str(tmp_path / "netlist.sp"), SIGNOFF_VDD="1.2")
-    done = subprocess.run([sys.executable, str(ROOT / "tools" / "floor_runs.py")], env=environ,
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "floor_bench.py")], env=environ,
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_FIN" in done.stderr

@@ -1,26 +1,20 @@
 #!/usr/bin/env python3
+import pathlib
 import sys
 
-import numpy as np
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "tools"))
 
-import core_runs
-import search
-import spectrum
+import core_figures  # noqa: E402
+import core_runs  # noqa: E402
+import spectrum  # noqa: E402
 
 CODES = (0, 63)
-IMBALANCES_DB = (-5.0, -2.0, 2.0, 5.0)
 STOP_NS = 12.0
 FIN = 11.5e9                     # the balun is specified at mid-band
 
 
-def null_imbalance(phasors):
-    """Input amplitude error (dB) at which the in-phase residual at one code crosses zero."""
-    axis = phasors[IMBALANCES_DB[-1]] - phasors[IMBALANCES_DB[0]]
-    if abs(axis) == 0:
-        raise core_runs.RunError("the residual does not move with the input imbalance")
-    unit = axis / abs(axis)
-    in_phase = [(phasors[level] * unit.conjugate()).real for level in IMBALANCES_DB]
-    return search.zero_crossing(list(IMBALANCES_DB), in_phase)
+def run_name(code, level):
+    return f"dac_{code}_{'m' if level < 0 else 'p'}{abs(level):g}"
 
 
 def main():
@@ -29,8 +23,8 @@ def main():
     vdd = float(env["SIGNOFF_VDD"])
     jobs = []
     for code in CODES:
-        for level in IMBALANCES_DB:
-            name = f"dac_{code}_{'m' if level < 0 else 'p'}{abs(level):g}"
+        for level in core_figures.IMBALANCES_DB:
+            name = run_name(code, level)
             deck = core_runs.core_deck(name, code, fin, vdd, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                        STOP_NS, amp_db=level, probes=("sense",))
             jobs.append((name, deck, ("sense",)))
@@ -39,10 +33,10 @@ def main():
     nulls = {}
     for code in CODES:
         phasors = {}
-        for level in IMBALANCES_DB:
-            time, value = waves[f"dac_{code}_{'m' if level < 0 else 'p'}{abs(level):g}"]["sense"]
+        for level in core_figures.IMBALANCES_DB:
+            time, value = waves[run_name(code, level)]["sense"]
             phasors[level] = spectrum.harmonics(time, value, fin, [1], min_periods=8)[0]
-        nulls[code] = null_imbalance(phasors)
+        nulls[code] = core_figures.null_imbalance(phasors)
 
     # code 63 pulls b1 down, so it nulls a p side that is too strong (positive dB)
     print(f"null_code0_db = {nulls[0]:.4f}")

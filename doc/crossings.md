@@ -5,7 +5,7 @@ The sign-off corners tie process, supply, temperature and passives together (slo
 crossings that the specification's ranges also allow, with `make crossings` on commit d19fdc2
 (extracted RF core with the schematic bias, comparator and buffer, as in the sign-off; 31 minutes,
 three runs at a time; `mk/crossings.toml` holds the corners). The floor runs are short core runs at
-codes 24, 36, 48 and 60 (`tools/floor_runs.py`), read at the best code from the output phasors.
+codes 24, 36, 48 and 60 (the floor bench, `bench/floor_bench.py`), read at the best code from the output phasors.
 Every run finished; the figures that miss a row of the specification are named below.
 
 | Crossing | Process, supply, temperature, passives |
