@@ -1,5 +1,10 @@
 comparator offset after auto-zero, behind the detector's output impedance
-.param vid=0
+.param vid=0 vid_next=0
+
+* MISMATCH BY PART
+* Every part is on by default. The offset split by part turns the others off from its
+* configuration.
+.param mismatch_latch=1 mismatch_switches=1 mismatch_pairs=1 mismatch_rest=1
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,11 +20,12 @@ ridac idac 0 20k
 ridet idet 0 10k
 
 * DETECTOR OUTPUTS
-* They idle at vcm, 560 ohm and 2.8 pF a side.
+* They idle at vcm, 560 ohm and 2.8 pF a side. The input steps to vid_next at 30 ns, after
+* the second decision has been read.
 edp dpc 0 vcm 0 1
-vdp dp dpc {vid/2}
+vdp dp dpc pwl(0 {vid/2} 30n {vid/2} 30.1n {vid_next/2})
 edn dnc 0 vcm 0 1
-vdn dn dnc {-vid/2}
+vdn dn dnc pwl(0 {-vid/2} 30n {-vid/2} 30.1n {-vid_next/2})
 rdp dp inp 560
 cdp inp 0 2.8p
 rdn dn inn 560
@@ -29,12 +35,13 @@ cdn inn 0 2.8p
 vclk clks 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clks clk 50
 
-xdut vdd vss inp inn vcm pbias clk comp valid wacod_comparator
+xdut vdd vss inp inn vcm pbias clk comp valid wacod_comparator mismatch_latch={mismatch_latch}
++ mismatch_switches={mismatch_switches} mismatch_pairs={mismatch_pairs} mismatch_rest={mismatch_rest}
 ccomp comp 0 5f
 cvalid valid 0 5f
 
 .control
-save v(comp) v(valid) v(clk) i(vdd) v(xdut.xpre.s1) v(xdut.xpre.s2) v(xdut.xpre.a1p) v(xdut.xpre.a1n)
+save v(comp) v(valid) v(clk) v(vdd) i(vdd) v(xdut.xpre.s1) v(xdut.xpre.s2) v(xdut.xpre.a1p) v(xdut.xpre.a1n)
 + v(xdut.xpre.a2p) v(xdut.xpre.a2n) v(xdut.x2p) v(xdut.x2n) v(xdut.lp) v(xdut.ln)
 
 * Vectors made before the first analysis live in the const plot and survive every reset.
@@ -50,18 +57,20 @@ let trial = 0
 let probe = 0
 let decision = 0
 let swing = vector(8)
+let lead = vector(2) * 0
+let found = vector(2) * 0
 
 * BINARY SEARCH
 * Each trial starts from the same state and makes two decisions. The first ends the start-up
-* state, the preamps auto-zero after it, and comp is read 3 ns after the second (clk edge at
-* 25 ns). A trial within a few uV of the threshold can leave the latch undecided. comp then
-* holds the last decision, which is right to the resolution of the search, so a few such
-* trials are allowed.
+* state, the preamps auto-zero after it, and comp is read 5 ns after the second (clk edge at
+* 25 ns), which leaves room for the delay of valid at slow. A trial within a few uV of the
+* threshold can leave the latch undecided. comp then holds the last decision, which is right
+* to the resolution of the search, so a few such trials are allowed.
 while step < 8
   let mid = (lo + hi) / 2
   alterparam vid = $&mid
   reset
-  tran 20p 28n
+  tran 20p 30n
   let last = length(v(comp)) - 1
   if v(valid)[last] < 0.6
     let undecided = undecided + 1
@@ -81,17 +90,22 @@ end
 * 0.1 MV EITHER SIDE OF ZERO
 * Both decisions must be right. The same two trials give the gain of each stage, the
 * dividers into stage 2 and the latch, the headroom of both pairs, the valid delay and the
-* supply current.
+* supply current. The first decision of a trial reads the start-up state alike in both, so
+* comp moves one way only at the second. A third decision, on the opposite input, moves it
+* back and gives the lead of comp over valid in the other direction.
 while trial < 2
   let probe = 0.1m * (2 * trial - 1)
+  let opposite = -probe
   alterparam vid = $&probe
+  alterparam vid_next = $&opposite
   reset
-  tran 20p 28n
-  let last = length(v(comp)) - 1
-  if v(valid)[last] < 0.6
+  tran 20p 50n
+  meas tran valid_read find v(valid) at=30n
+  meas tran comp_read find v(comp) at=30n
+  if valid_read < 0.6
     let wrong = wrong + 1
   end
-  let decision = v(comp)[last] gt 0.6
+  let decision = comp_read gt 0.6
   if decision ne (probe gt 0)
     let wrong = wrong + 1
   end
@@ -107,6 +121,27 @@ while trial < 2
   let swing[4 * trial + 1] = x2_end
   let swing[4 * trial + 2] = a2_end
   let swing[4 * trial + 3] = l_end
+
+  * LEAD OF COMP OVER VALID
+  * Both are taken at mid-rail after the third strobe. The crossings are measured only when
+  * both transitions are there, since a failed meas would keep an old value.
+  let half = v(vdd)[0] / 2
+  let last = length(v(comp)) - 1
+  meas tran strobe when v(clk)=$&half rise=3
+  meas tran comp_before find v(comp) at=$&strobe
+  meas tran valid_before find v(valid) at=$&strobe
+  let turned = (comp_before gt half) ne (v(comp)[last] gt half)
+  if turned and valid_before < half and v(valid)[last] > half
+    if comp_before > half
+      meas tran comp_cross when v(comp)=$&half fall=1 from=$&strobe
+    else
+      meas tran comp_cross when v(comp)=$&half rise=1 from=$&strobe
+    end
+    meas tran valid_cross when v(valid)=$&half rise=1 from=$&strobe
+    let direction = comp_before lt half
+    let lead[direction] = 1e9 * (valid_cross - comp_cross)
+    let found[direction] = 1
+  end
   let trial = trial + 1
 end
 meas tran clk_edge when v(clk)=0.6 rise=2
@@ -138,6 +173,24 @@ echo "gain_total = $&gain_total"
 echo "headroom1_mv = $&headroom1_mv"
 echo "headroom2_mv = $&headroom2_mv"
 echo "valid_delay_ns = $&valid_delay_ns"
+
+* A direction that did not occur prints no lead, so the lead's row fails on a missing figure.
+if found[0]
+  let comp_lead_fall_ns = lead[0]
+  echo "comp_lead_fall_ns = $&comp_lead_fall_ns"
+else
+  echo "No falling comp with a rising valid after the third strobe"
+end
+if found[1]
+  let comp_lead_rise_ns = lead[1]
+  echo "comp_lead_rise_ns = $&comp_lead_rise_ns"
+else
+  echo "No rising comp with a rising valid after the third strobe"
+end
+if found[0] and found[1]
+  let comp_lead_ns = vecmin(lead)
+  echo "comp_lead_ns = $&comp_lead_ns"
+end
 echo "supply_ua = $&supply_ua"
 .endc
 .end

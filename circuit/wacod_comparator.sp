@@ -110,10 +110,17 @@ xoc1 q compb vdd vss wacod_comparator_inv
 xoc2 compb comp vdd vss wacod_comparator_inv
 
 * VALID
-* Held from the decision until clk falls. Two extra inverters give comp its setup time.
+* Held from the decision until clk falls. The RC delay gives comp its setup time at the SAR's
+* flip-flops, and the code changes as much later. The resistor is rppd, whose delay spreads
+* less over the corners than rhigh's (at fast a rhigh delay was about a third of its value at
+* slow, an rppd one over a half).
 xvz sab sbb vb z vdd vss wacod_comparator_nand3
 xvb ck z vb vdd vss wacod_comparator_nand
-xov1 vb vd1 vdd vss wacod_comparator_inv
+xvd1 vb vr vdd vss wacod_comparator_inv
+xvr vr vrc vss rppd w=0.5u l=32u ; about 17 kohm, 0.6 ns at fast, where comp then leads valid by 0.7 ns
+xvc vrc vss cap_cmim w=5u l=5u ; about 38 fF, as in the first phase delay
+xvd2 vrc vbd vdd vss wacod_comparator_inv
+xov1 vbd vd1 vdd vss wacod_comparator_inv
 xov2 vd1 vd2 vdd vss wacod_comparator_inv
 xov3 vd2 valid vdd vss wacod_comparator_inv
 

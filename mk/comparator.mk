@@ -6,6 +6,6 @@ COMPARATOR_PARTS := bench/comparator_parts/parts.toml
 
 .PHONY: comparator-split
 comparator-split: venv
-	$(ACTIVATE) && signoff sim $(COMPARATOR_PARTS) latch switches pairs rest --corner tt --samples 30 -j 3 --out build/signoff/comparator_parts
+	$(ACTIVATE) && signoff sim $(COMPARATOR_PARTS) part --corner tt --samples 30 -j 3 --out build/signoff/comparator_parts
 
 .DEFAULT_GOAL := $(comparator_default_goal)

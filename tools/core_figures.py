@@ -8,7 +8,7 @@ from core_runs import RunError
 
 SEARCH_CODES = (24, 36, 48, 60)
 DECISION_EDGES_NS = (25.0, 45.0, 65.0)   # the first edge, at 5 ns, comes before any auto-zero
-READ_AFTER_EDGE_NS = 2.0
+READ_AFTER_EDGE_NS = 4.0              # comp crosses 1.7 ns after the edge at slow
 IMBALANCES_DB = (-5.0, -2.0, 2.0, 5.0)
 FLOOR_PROBES = ("out", "tank", "bc")
 LOAD_OHMS = 50.0
@@ -57,7 +57,7 @@ def floor_figures(waves, fin, pin_dbm=PIN_DBM):
 # CLOCKED DECISIONS
 
 def decisions(time, comp, vdd):
-    """comp read 2 ns after each rising clock edge, when valid has risen and the SR latch holds."""
+    """comp read 4 ns after each rising clock edge, once the SR latch holds the decision."""
     levels = np.interp([edge + READ_AFTER_EDGE_NS for edge in DECISION_EDGES_NS], time * 1e9, comp)
     if np.any((levels > 0.2 * vdd) & (levels < 0.8 * vdd)):
         raise RunError(f"comp sits between the rails at a decision: {levels}")

@@ -1,143 +1,0 @@
-comparator offset with mismatch in the stage-1 and stage-2 input pairs alone
-.param vid=0
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* BIAS CELL
-* Its pair, DAC and detector pins are loaded by their idle currents.
-xbias vdd vss rfp rfn b1 b2 vbuf idac idet pbias vcm wacod_bias
-rrfp rfp 0 50
-rrfn rfn 0 50
-cb1 b1 0 1p
-cb2 b2 0 1p
-ridac idac 0 20k
-ridet idet 0 10k
-
-* DETECTOR OUTPUTS
-* They idle at vcm, 560 ohm and 2.8 pF a side.
-edp dpc 0 vcm 0 1
-vdp dp dpc {vid/2}
-edn dnc 0 vcm 0 1
-vdn dn dnc {-vid/2}
-rdp dp inp 560
-cdp inp 0 2.8p
-rdn dn inn 560
-cdn inn 0 2.8p
-
-* CLOCK
-vclk clks 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clks clk 50
-
-xdut vdd vss inp inn vcm pbias clk comp valid wacod_comparator mismatch_latch=0 mismatch_switches=0 mismatch_pairs=1 mismatch_rest=0
-ccomp comp 0 5f
-cvalid valid 0 5f
-
-.control
-save v(comp) v(valid) v(clk) i(vdd) v(xdut.xpre.s1) v(xdut.xpre.s2) v(xdut.xpre.a1p) v(xdut.xpre.a1n)
-+ v(xdut.xpre.a2p) v(xdut.xpre.a2n) v(xdut.x2p) v(xdut.x2n) v(xdut.lp) v(xdut.ln)
-
-* Vectors made before the first analysis live in the const plot and survive every reset.
-let lo = -0.256m
-let hi = 0.256m
-let mid = 0
-let step = 0
-let last = 0
-let offset = 0
-let undecided = 0
-let wrong = 0
-let trial = 0
-let probe = 0
-let decision = 0
-let swing = vector(8)
-
-* BINARY SEARCH
-* Each trial starts from the same state and makes two decisions. The first ends the start-up
-* state, the preamps auto-zero after it, and comp is read 3 ns after the second (clk edge at
-* 25 ns). A trial within a few uV of the threshold can leave the latch undecided. comp then
-* holds the last decision, which is right to the resolution of the search, so a few such
-* trials are allowed.
-while step < 8
-  let mid = (lo + hi) / 2
-  alterparam vid = $&mid
-  reset
-  tran 20p 28n
-  let last = length(v(comp)) - 1
-  if v(valid)[last] < 0.6
-    let undecided = undecided + 1
-  end
-  if v(comp)[last] > 0.6
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let step = step + 1
-end
-let offset = (lo + hi) / 2
-if undecided > 3
-  echo "Error: $&undecided trials ended without a decision"
-end
-
-* 0.1 MV EITHER SIDE OF ZERO
-* Both decisions must be right. The same two trials give the gain of each stage, the
-* dividers into stage 2 and the latch, the headroom of both pairs, the valid delay and the
-* supply current.
-while trial < 2
-  let probe = 0.1m * (2 * trial - 1)
-  alterparam vid = $&probe
-  reset
-  tran 20p 28n
-  let last = length(v(comp)) - 1
-  if v(valid)[last] < 0.6
-    let wrong = wrong + 1
-  end
-  let decision = v(comp)[last] gt 0.6
-  if decision ne (probe gt 0)
-    let wrong = wrong + 1
-  end
-  let a1 = v(xdut.xpre.a1p) - v(xdut.xpre.a1n)
-  let x2 = v(xdut.x2p) - v(xdut.x2n)
-  let a2 = v(xdut.xpre.a2p) - v(xdut.xpre.a2n)
-  let l = v(xdut.lp) - v(xdut.ln)
-  meas tran a1_end find a1 at=24.9n
-  meas tran x2_end find x2 at=24.9n
-  meas tran a2_end find a2 at=24.9n
-  meas tran l_end find l at=24.9n
-  let swing[4 * trial] = a1_end
-  let swing[4 * trial + 1] = x2_end
-  let swing[4 * trial + 2] = a2_end
-  let swing[4 * trial + 3] = l_end
-  let trial = trial + 1
-end
-meas tran clk_edge when v(clk)=0.6 rise=2
-meas tran valid_edge when v(valid)=0.6 rise=2
-meas tran supply avg i(vdd) from=5n to=25n
-meas tran tail1 find v(xdut.xpre.s1) at=24.9n
-meas tran drain1 find v(xdut.xpre.a1p) at=24.9n
-meas tran tail2 find v(xdut.xpre.s2) at=24.9n
-meas tran drain2 find v(xdut.xpre.a2p) at=24.9n
-
-let offset_mv = 1e3 * offset
-let gain_stage1 = (swing[4] - swing[0]) / 0.2m
-let divider1 = (swing[5] - swing[1]) / (swing[4] - swing[0])
-let gain_stage2 = (swing[6] - swing[2]) / (swing[5] - swing[1])
-let divider2 = (swing[7] - swing[3]) / (swing[6] - swing[2])
-let gain_total = (swing[7] - swing[3]) / 0.2m
-let headroom1_mv = 1e3 * (tail1 - drain1)
-let headroom2_mv = 1e3 * (tail2 - drain2)
-let valid_delay_ns = 1e9 * (valid_edge - clk_edge)
-let supply_ua = -1e6 * supply
-echo "offset_mv = $&offset_mv"
-echo "wrong_decisions = $&wrong"
-echo "undecided_trials = $&undecided"
-echo "gain_stage1 = $&gain_stage1"
-echo "divider1 = $&divider1"
-echo "gain_stage2 = $&gain_stage2"
-echo "divider2 = $&divider2"
-echo "gain_total = $&gain_total"
-echo "headroom1_mv = $&headroom1_mv"
-echo "headroom2_mv = $&headroom2_mv"
-echo "valid_delay_ns = $&valid_delay_ns"
-echo "supply_ua = $&supply_ua"
-.endc
-.end

@@ -224,3 +224,18 @@ transistor runs at tt unless said otherwise.
 - Failed: `startup_time` read 0.0 ns at every corner, and it would have read 0 ns for a reference that never started.
 - Cause: the bench compared each reference only with its own value 0.49 us after the ramp, over a window shorter than the row's 1000 ns, so a dead reference read 0 against 0. The PTAT and flat cells were printed but judged by nothing.
 - Fix: a 1.49 us window before the drive comes on, every branch (beta multiplier, PTAT cell, flat cell) held against half of its typical value, and 2490 ns (the window plus 1000 ns) for a branch that is dead or still outside 5 % in the window's last 50 ns. The clean design reads 0 ns at tt, slow and fast. With the flat cell's start-up device removed (`tests/faults/flat_startup_missing.patch`) the flat cell stays off at slow (4.6 uV, 2490 ns) and starts on leakage 1417 ns after the ramp at tt, so the row fails at both. At fast it still starts within the ramp (startup bench runs on the working tree before the commit that planted the fault).
+
+## comp not settled before valid
+- Failed: comp crossed mid-rail only 0.096 ns (fast, comp falling) to 0.29 ns (slow) before valid (comparator bench, schematic), while the SAR's next-state logic and flip-flop setup take 0.25 to 0.9 ns in the kit's slow standard-cell library. Icarus has no setup time, so every co-simulation passed.
+- Cause: valid came only one gate after the SR latch's output.
+- Fix: an rppd and MIM delay between two inverters in valid's own branch, with the phases still taken from the undelayed vb. rppd was chosen over rhigh because a rhigh delay at fast was 0.35 of its value at slow and an rppd one 0.56. The lead is 0.70, 0.91 and 1.39 ns at fast, tt and slow, and valid comes 1.63, 2.02 and 3.17 ns after clk (comparator bench on the working tree before the commit that delayed valid), so the code changes 0.60, 0.79 and 1.19 ns later than before, out of the detector's settling time.
+
+## A forced first decision spoiled the comparator's gain figures
+- Failed: to see comp move both ways, a 10 mV input before the first strobe was tried. divider1 then read 3.4 instead of 1.0 at tt.
+- Cause: about 2.5 % of the 100 mV stage-1 swing stayed in the stage-1 storage through the auto-zero. A DC input does not force the first decision either, because the operating point already holds it and the storage nodes start equal.
+- Fix: the opposite direction comes from a third decision on the opposite input, after the gain figures have been read.
+
+## Stale lead of comp over valid
+- Failed: with the rising direction missing, the comparator bench printed a lead of 1 ns.
+- Cause: `vector(2)` holds 0 and 1, so the unset entry kept its initial value.
+- Fix: the vectors start at zero, and a direction that did not occur prints no figure, so the row fails on a missing figure.
