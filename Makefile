@@ -13,6 +13,7 @@ include mk/logic.mk
 include mk/crossings.mk
 include mk/checks.mk
 include mk/comparator.mk
+include mk/reset_runs.mk
 
 $(VENV)/bin/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,17 +30,30 @@ test: venv logic
 	$(ACTIVATE) && python3 -m pytest tests -q
 
 # whole circuit at tt, 11.5 GHz: rejection, gain and final code
-whole: venv logic
+whole: venv logic layout
 	$(ACTIVATE) && signoff sim $(CONFIG) whole --corner tt --at fin=11.5e9 --samples 0
 
+# The drawn core's configuration runs beside the longer whole-circuit one. Both write their
+# reports outside the tree and move them to build/signoff at the end, because every planted
+# fault copies the tree, build/ included, while the other run may still be writing there.
 signoff: venv logic layout
-	$(ACTIVATE) && signoff run $(CONFIG)
-	$(ACTIVATE) && signoff run signoff/wacod_rfcore.toml
+	@rm -rf build/signoff && mkdir -p build/signoff
+	$(ACTIVATE); out=$$(mktemp -d); \
+	( signoff run signoff/wacod_rfcore.toml --out $$out/wacod_rfcore > $$out/wacod_rfcore.log 2>&1; \
+	  echo $$? > $$out/wacod_rfcore.status ) & \
+	signoff run $(CONFIG) --out $$out/wacod; status=$$?; wait; \
+	echo; echo "signoff run signoff/wacod_rfcore.toml:"; cat $$out/wacod_rfcore.log; \
+	mv $$out/wacod $$out/wacod_rfcore build/signoff/; \
+	test $$status -eq 0 && test "$$(cat $$out/wacod_rfcore.status)" -eq 0
 
 # RF core layout from the kit's PCells (build/layout, never committed)
-layout: venv
+RFCORE_GDS := build/layout/wacod_rfcore.gds
+
+layout: $(RFCORE_GDS)
+
+$(RFCORE_GDS): $(VENV)/bin/activate layout/pcells.py layout/wacod_rfcore.py
 	$(PYTHON_EXE) layout/pcells.py build/layout/pcells
-	$(VENV)/bin/python layout/wacod_rfcore.py --out build/layout/wacod_rfcore.gds
+	$(VENV)/bin/python layout/wacod_rfcore.py --out $@
 
 # layout picture for the notes (committed)
 layout-png: layout

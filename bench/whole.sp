@@ -7,32 +7,42 @@ WACOD whole circuit: start-up search, then rejection and gain
 vdd vdd 0 {vdd}
 
 * CALIBRATION CLOCK AND RESET
-* rising edges at 5 ns + k*20 ns; reset is released at 14 ns, so edges 25 to 125 ns decide bits 5 to 0
-vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* Rising edges at clock_delay + k*20 ns. Reset is released at 2 ns, so the edge at 5 ns only
+* auto-zeroes the comparator on mid-scale and the edges at 25 to 125 ns decide bits 5 to 0.
+* A second reset pulse (pulse_start, pulse_width) is placed past the run unless it is moved.
+.param release=2n clock_delay=5n pulse_start=1 pulse_width=0.5n stop=140n
+.csparam clock_delay={clock_delay}
+.csparam stop={stop}
+vclk clksrc 0 pulse(0 {vdd} {clock_delay} 100p 100p 9.9n 20n)
 rclk clksrc clk 50
-vrst rstsrc 0 pwl(0 0 14n 0 14.1n {vdd})
+vrst rstsrc 0 pwl(0 0 {release} 0 {release+0.1n} {vdd}
++ {pulse_start} {vdd} {pulse_start+0.1n} 0 {pulse_start+pulse_width} 0 {pulse_start+pulse_width+0.1n} {vdd})
 rrst rstsrc rst_n 50
 
 xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
 
 .control
 set num_threads=1
-tran 1p 140n 0
+tran 1p $&stop 0
 
 * FIGURES FROM THE DECK
+let settled = stop - 2n
+let tail_start = stop - 4n
+let peak_start = stop - 10n
+meas tran release_time when v(rst_n)={vdd/2} rise=last
 meas tran done_time when v(done)={vdd/2} rise=1
-meas tran supply_avg avg i(vdd) from=136n to=140n
-meas tran tank_peak max v(tank) from=130n to=140n
-meas tran bc_peak max v(bc) from=130n to=140n
-meas tran bit5 find v(c5) at=138n
-meas tran bit4 find v(c4) at=138n
-meas tran bit3 find v(c3) at=138n
-meas tran bit2 find v(c2) at=138n
-meas tran bit1 find v(c1) at=138n
-meas tran bit0 find v(c0) at=138n
+meas tran supply_avg avg i(vdd) from=$&tail_start to=$&stop
+meas tran tank_peak max v(tank) from=$&peak_start to=$&stop
+meas tran bc_peak max v(bc) from=$&peak_start to=$&stop
+meas tran bit5 find v(c5) at=$&settled
+meas tran bit4 find v(c4) at=$&settled
+meas tran bit3 find v(c3) at=$&settled
+meas tran bit2 find v(c2) at=$&settled
+meas tran bit1 find v(c1) at=$&settled
+meas tran bit0 find v(c0) at=$&settled
 * the bridges drive exactly 0 or the supply, so 0.5 V splits them at every corner
 let trim = 32*(bit5 gt 0.5) + 16*(bit4 gt 0.5) + 8*(bit3 gt 0.5) + 4*(bit2 gt 0.5) + 2*(bit1 gt 0.5) + (bit0 gt 0.5)
-let clocks = floor((done_time - 5n)/20n) - floor((14n - 5n)/20n)
+let clocks = floor((done_time - clock_delay)/20n) - floor((release_time - clock_delay)/20n)
 let supply_ma = -1000*supply_avg
 let collector_peak_v = max(tank_peak, bc_peak)
 echo "code = $&trim"
@@ -41,12 +51,22 @@ echo "supply_ma = $&supply_ma"
 echo "collector_peak_v = $&collector_peak_v"
 
 * OUTPUT WINDOWS FOR THE POST SCRIPT
-* linearize steps at the 1 ps of tran: 10-14 ns (reset, mid-scale) and 136-140 ns (after done)
-linearize v(out)
+* linearize steps at the 1 ps of tran: 10-14 ns (reset, mid-scale) and the last 4 ns (after done)
+linearize v(out) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+let cal_first = floor(stop/1p + 0.5) - 4000
+let cal_last = cal_first + 3999
 let tmid = time[10000,13999]
 let vmid = v(out)[10000,13999]
-let tcal = time[136000,139999]
-let vcal = v(out)[136000,139999]
+let tcal = time[cal_first,cal_last]
+let vcal = v(out)[cal_first,cal_last]
+
+* the mid-scale window must see code 32 throughout, or its rejection is of another code
+let window_code = 32*(v(c5) gt 0.5) + 16*(v(c4) gt 0.5) + 8*(v(c3) gt 0.5) + 4*(v(c2) gt 0.5) + 2*(v(c1) gt 0.5) + (v(c0) gt 0.5)
+let midscale_code_min = vecmin(window_code[10000,13999])
+let midscale_code_max = vecmax(window_code[10000,13999])
+echo "midscale_code_min = $&midscale_code_min"
+echo "midscale_code_max = $&midscale_code_max"
+
 setplot new
 let time_mid = tran2.tmid
 let out_mid = tran2.vmid

@@ -3,7 +3,7 @@
 CHECKS_DIR := build/checks
 
 .PHONY: detector-check balun-sign
-detector-check: venv logic
+detector-check: venv logic layout
 	@mkdir -p $(CHECKS_DIR)
 	sed 's/^name = "wacod"/name = "wacod_checks"/' $(CONFIG) > $(CHECKS_DIR)/wacod_checks.toml
 	cat mk/checks.toml >> $(CHECKS_DIR)/wacod_checks.toml
@@ -16,7 +16,7 @@ detector-check: venv logic
 FLOOR_RUNS := floor:10.5e9 floor:12.5e9 floor_reversed:10.5e9 floor_reversed:12.5e9
 
 
-balun-sign: venv logic
+balun-sign: venv logic layout
 	@rm -rf $(CHECKS_DIR)/floor && mkdir -p $(CHECKS_DIR)/floor/logs
 	for corner in tt slow fast; do for run in $(FLOOR_RUNS); do echo "$$corner $$run"; done; done | \
 	    xargs -P 2 -L 1 sh -c '$(ACTIVATE) && bench=$${1%%:*} && fin=$${1##*:} && \

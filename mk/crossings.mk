@@ -7,7 +7,7 @@ CROSSINGS     := ss_hot_low ff_cold_high ff_hot_low ss_passives_bcs ff_passives_
 CROSSING_RUNS := startup:- dac:- comparator:- detector:10.5e9 detector:12.5e9 floor:10.5e9 floor:12.5e9
 
 .PHONY: crossings
-crossings: venv logic
+crossings: venv logic layout
 	@rm -rf $(CROSSINGS_DIR) && mkdir -p $(CROSSINGS_DIR)/logs
 	for corner in $(CROSSINGS); do for run in $(CROSSING_RUNS); do echo "$$corner $$run"; done; done | \
 	    xargs -P 3 -L 1 sh -c '$(ACTIVATE) && bench=$${1%%:*} && fin=$${1##*:} && \

@@ -9,14 +9,27 @@ module wacod_sar (
     output logic       done
 );
 
-    logic [5:0] trial;  // one-hot, the bit under test
+    logic [5:0] trial;    // one-hot, the bit under test
+    logic       running;  // reset released at a valid edge
 
+    // RESET RELEASE
+    // The first valid after the release only sets running, so the preamps auto-zero once on
+    // the mid-scale code and the detector settles a whole period before bit 5 is decided.
+    // One flop is enough because its output is not used until the next valid, 20 ns later.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            running <= 1'b0;
+        else
+            running <= 1'b1;
+    end
+
+    // SEARCH
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code  <= 6'b100000;
             trial <= 6'b100000;
             done  <= 1'b0;
-        end else if (!done) begin
+        end else if (running && !done) begin
             code  <= (comp ? code : code & ~trial) | (trial >> 1);
             trial <= trial >> 1;
             done  <= trial[0];

@@ -3,7 +3,8 @@
 
 module sar_tb;
 
-    localparam int HALF = 10_000;  // 50 MHz valid
+    localparam int HALF = 10_000;        // 50 MHz valid
+    localparam int SETTLE = 3 * HALF / 2;  // detector settling after a code change
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -14,7 +15,11 @@ module sar_tb;
     int unsigned target = 0;
     int          failures = 0;
     int          unknowns = 0;
+    int          wrong_codes = 0;  // searches that end on a wrong code or after 8 clocks
     bit          watching = 1'b0;
+    bit          wrong_first = 1'b0;  // the comparator's first decision after reset is wrong
+    bit          zeroed = 1'b0;
+    logic [5:0]  sensed;
     string       test;
 
     wacod_sar dut (
@@ -26,9 +31,20 @@ module sar_tb;
     );
 
     // COMPARATOR
-    // High while the trial code is at or below the target, settled a quarter
-    // period after each code change, well before the next valid edge.
-    assign #(HALF / 2) comp = (code <= target);
+    // High while the code that the detector shows is at or below the target. The detector
+    // follows a code change three quarters of a period later, so a decision taken soon after
+    // a change reads the previous code. With wrong_first set, the preamps come out of reset
+    // with an offset that flips the sign until their first auto-zero, which follows the first
+    // decision after the release.
+    assign #(SETTLE) sensed = code;
+    assign comp = (sensed <= target) ^ (wrong_first && !zeroed);
+
+    always @(negedge rst_n)
+        zeroed = 1'b0;
+
+    always @(posedge clk)
+        if (rst_n)
+            zeroed <= 1'b1;
 
     // UNKNOWN OUTPUTS
     // Icarus misjudges $isunknown on a concatenation, so each output is tested alone.
@@ -76,19 +92,40 @@ module sar_tb;
         #HALF check_reset_state("reset state after release");
     endtask
 
-    // Edge k decides bit 6-k and sets bit 5-k as the next trial.
+    // Edge 0 after the release only auto-zeroes the comparator; edge k decides bit 6-k and
+    // sets bit 5-k as the next trial.
     function automatic logic [5:0] after_edge(input int edge_no, input logic [5:0] goal);
         logic [5:0] decided;
         decided = goal & (6'b111111 << (6 - edge_no));
         return edge_no < 6 ? decided | (6'b100000 >> edge_no) : decided;
     endfunction
 
-    task automatic search(input int unsigned goal, input int edges);
+    task automatic decide(input int unsigned goal, input int edges);
         target = goal;
         for (int edge_no = 1; edge_no <= edges; edge_no++) begin
             tick();
             check(code === after_edge(edge_no, goal), $sformatf("code after edge %0d", edge_no));
             check(done === (edge_no == 6), $sformatf("done after edge %0d", edge_no));
+        end
+    endtask
+
+    task automatic search(input int unsigned goal, input int edges);
+        target = goal;
+        tick();
+        check_reset_state("mid-scale through the auto-zero edge");
+        decide(goal, edges);
+    endtask
+
+    // Counts from the release, so done within 8 clocks means by the eighth edge.
+    task automatic finish_within_budget(input int unsigned goal, input int edges_taken, input string what);
+        int edges = edges_taken;
+        while (done !== 1'b1 && edges < 8) begin
+            tick();
+            edges++;
+        end
+        if (done !== 1'b1 || code !== goal[5:0]) begin
+            wrong_codes++;
+            check(1'b0, $sformatf("%s: final code within 8 clocks", what));
         end
     endtask
 
@@ -141,6 +178,69 @@ module sar_tb;
         search(6'd21, 1);
     endtask
 
+    // WRONG FIRST DECISION
+    task automatic run_wrong_first();
+        wrong_first = 1'b1;
+        for (int unsigned goal = 0; goal < 64; goal++) begin
+            reset_pulse();
+            search(goal, 6);
+            finish_within_budget(goal, 7, "wrong first decision");
+            hold(goal);
+        end
+    endtask
+
+    // SHORT RESET JUST BEFORE AN EDGE
+    // A 400 ps pulse ends 50 ps before the next valid edge, after one or three decisions,
+    // while the detector still shows the code set at the previous edge.
+    task automatic short_reset_before_edge();
+        #(HALF - 450) rst_n = 1'b0;
+        #1 check_reset_state("short reset");
+        #399 rst_n = 1'b1;
+        #50 clk = 1'b1;
+        #HALF clk = 1'b0;
+        check_reset_state("mid-scale through the edge after a short reset");
+    endtask
+
+    task automatic run_short_reset();
+        for (int unsigned goal = 0; goal < 64; goal++)
+            for (int pass = 0; pass < 2; pass++) begin
+                reset_pulse();
+                search(goal, pass == 0 ? 1 : 3);
+                short_reset_before_edge();
+                decide(goal, 6);
+                finish_within_budget(goal, 7, "short reset");
+                hold(goal);
+            end
+    endtask
+
+    // CLOCK STARTING WITH THE RELEASE
+    // Reset is held with the clock stopped, from power-up in the first run, and released lead
+    // ps before the clock's first edge. The preamps have not been auto-zeroed since the reset.
+    task automatic start_clock(input int unsigned goal, input int lead);
+        target = goal;
+        #(4 * HALF) rst_n = 1'b1;
+        #lead clk = 1'b1;
+        #HALF clk = 1'b0;
+        check_reset_state("mid-scale through the first edge of the clock");
+        decide(goal, 6);
+        finish_within_budget(goal, 7, "late clock");
+        hold(goal);
+    endtask
+
+    task automatic run_clock_start();
+        wrong_first = 1'b1;
+        #1 rst_n = 1'b0;
+        watching = 1'b1;
+        #1 check_known();
+        check_reset_state("reset from power-up");
+        start_clock(6'd45, 50);
+        for (int unsigned goal = 0; goal < 64; goal++)
+            for (int pass = 0; pass < 2; pass++) begin
+                rst_n = 1'b0;
+                start_clock(goal, pass == 0 ? 50 : HALF);
+            end
+    endtask
+
     initial begin
         #1_000_000_000;
         $fatal(1, "watchdog expired");
@@ -153,12 +253,19 @@ module sar_tb;
             run_search();
         else if (test == "reset")
             run_reset();
+        else if (test == "wrong_first")
+            run_wrong_first();
+        else if (test == "short_reset")
+            run_short_reset();
+        else if (test == "clock_start")
+            run_clock_start();
         else
             $fatal(1, "unknown test %s", test);
 
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknowns);
-        if (failures != 0 || unknowns != 0)
+        $display("wrong_codes = %0d", wrong_codes);
+        if (failures != 0 || unknowns != 0 || wrong_codes != 0)
             $fatal(1, "BENCH FAIL");
         $display("BENCH PASS");
         $finish;

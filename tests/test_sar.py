@@ -77,16 +77,19 @@ def build_bench(name, rtl_text=None):
 def run_bench(image, test):
     require("vvp")
     code, output = run(["vvp", "-n", str(image), f"+test={test}"])
-    return code, output, read_figures(output, ["failures", "unknown_outputs"])
+    return code, output, read_figures(output, ["failures", "unknown_outputs", "wrong_codes"])
 
 
 # ICARUS BENCH
 
-@pytest.mark.parametrize("test", ["search", "reset"])
+TESTS = ["search", "reset", "wrong_first", "short_reset", "clock_start"]
+
+
+@pytest.mark.parametrize("test", TESTS)
 def test_bench_passes(test):
     code, output, figures = run_bench(build_bench("sar_tb"), test)
     assert code == 0, output
-    assert figures == {"failures": 0, "unknown_outputs": 0}, output
+    assert figures == {"failures": 0, "unknown_outputs": 0, "wrong_codes": 0}, output
     assert "BENCH PASS" in output.splitlines() and "BENCH FAIL" not in output, output
 
 
@@ -94,9 +97,18 @@ def test_bench_passes(test):
 FAULTS = {
     "comp_inverted": ("(comp ? code : code & ~trial)", "(comp ? code & ~trial : code)", "search", "failures"),
     "done_early": ("done  <= trial[0];", "done  <= trial[1];", "search", "failures"),
-    "no_hold": ("end else if (!done) begin", "end else begin", "search", "failures"),
+    "no_hold": ("end else if (running && !done) begin", "end else if (running) begin", "search", "failures"),
     "reset_code": ("code  <= 6'b100000;", "code  <= 6'b000000;", "reset", "failures"),
     "done_not_reset": ("            done  <= 1'b0;\n", "", "reset", "unknown_outputs"),
+    # Deciding bit 5 at the first valid after the release, as the SAR did before its release
+    # was synchronised, must end on a wrong code in each of the three start-up cases.
+    "first_edge_decides_wrong_first": (
+        "end else if (running && !done) begin", "end else if (!done) begin", "wrong_first", "wrong_codes"),
+    "first_edge_decides_short_reset": (
+        "end else if (running && !done) begin", "end else if (!done) begin", "short_reset", "wrong_codes"),
+    "first_edge_decides_clock_start": (
+        "end else if (running && !done) begin", "end else if (!done) begin", "clock_start", "wrong_codes"),
+    "release_not_reset": ("running <= 1'b0;", "running <= 1'b1;", "short_reset", "wrong_codes"),
 }
 
 
@@ -114,7 +126,7 @@ def test_bench_catches_fault(fault):
 # NGSPICE D_COSIM
 
 EXPECTED_CODES = {
-    "code_start": 32, "code_reset": 32,
+    "code_start": 32, "code_reset": 32, "code_edge0": 32,
     "code_edge1": 48, "code_edge2": 40, "code_edge3": 44, "code_edge4": 46, "code_edge5": 45, "code_edge6": 45,
     "code_hold": 45, "code_rereset": 32,
 }

@@ -4,12 +4,13 @@ SAR through d_cosim and its bridges
 
 * STIMULUS
 * valid rises at 10, 30, 50 ns and on; rst_n is low from time zero, released
-* at 40 ns and asserted again at 200 ns. comp changes at the falling edges and
-* asks for 101101 (45) at edges 1 to 6 after the release (50 to 150 ns).
+* at 40 ns and asserted again at 200 ns. The edge at 50 ns only auto-zeroes, and
+* comp is low there, so a decision taken at it would clear bit 5. comp changes
+* at the falling edges and asks for 101101 (45) at the edges 70 to 170 ns.
 vvalid valid 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 vrst rst_n 0 pwl(0 0 40n 0 40.1n {vdd} 200n {vdd} 200.1n 0)
-vcomp comp 0 pwl(0 0 20n 0 20.1n {vdd} 60n {vdd} 60.1n 0 80n 0 80.1n {vdd}
-+ 120n {vdd} 120.1n 0 140n 0 140.1n {vdd} 160n {vdd} 160.1n 0 180n 0 180.1n {vdd})
+vcomp comp 0 pwl(0 0 60n 0 60.1n {vdd} 80n {vdd} 80.1n 0 100n 0 100.1n {vdd}
++ 140n {vdd} 140.1n 0 160n 0 160.1n {vdd} 180n {vdd} 180.1n 0 200n 0 200.1n {vdd})
 
 * SAR LOGIC
 * signoff replaces $ROOT and links the model into the run folder, because
@@ -34,15 +35,16 @@ bcode code 0 v=32*u(v(c5)-vdd/2)+16*u(v(c4)-vdd/2)+8*u(v(c3)-vdd/2)+4*u(v(c2)-vd
 .meas tran done_reset find v(done) at=35n
 .meas tran high_level find v(c5) at=35n
 
-* ONE DECISION AN EDGE
-.meas tran code_edge1 find v(code) at=60n
-.meas tran code_edge2 find v(code) at=80n
-.meas tran code_edge3 find v(code) at=100n
-.meas tran code_edge4 find v(code) at=120n
-.meas tran code_edge5 find v(code) at=140n
-.meas tran done_edge5 find v(done) at=149n
-.meas tran code_edge6 find v(code) at=160n
-.meas tran done_edge6 find v(done) at=160n
+* AUTO-ZERO EDGE, THEN ONE DECISION AN EDGE
+.meas tran code_edge0 find v(code) at=60n
+.meas tran code_edge1 find v(code) at=80n
+.meas tran code_edge2 find v(code) at=100n
+.meas tran code_edge3 find v(code) at=120n
+.meas tran code_edge4 find v(code) at=140n
+.meas tran code_edge5 find v(code) at=160n
+.meas tran done_edge5 find v(done) at=169n
+.meas tran code_edge6 find v(code) at=180n
+.meas tran done_edge6 find v(done) at=180n
 
 * HOLD AFTER DONE, THEN RESET AGAIN
 .meas tran code_hold find v(code) at=199n
@@ -52,6 +54,6 @@ bcode code 0 v=32*u(v(c5)-vdd/2)+16*u(v(c4)-vdd/2)+8*u(v(c3)-vdd/2)+4*u(v(c2)-vd
 
 * EDGES
 .meas tran done_rise trig v(done) val={0.1*vdd} rise=1 targ v(done) val={0.9*vdd} rise=1
-.meas tran done_delay trig v(valid) val={vdd/2} rise=8 targ v(done) val={vdd/2} rise=1
+.meas tran done_delay trig v(valid) val={vdd/2} rise=9 targ v(done) val={vdd/2} rise=1
 
 .end
