@@ -36,7 +36,7 @@ transistor runs at tt unless said otherwise.
 ## Whole run too slow
 - Failed: the first whole run took 6.4 s of CPU a simulated ns on a loaded machine, 17 min for 160 ns.
 - Cause: about 120 PSP transistors are evaluated at every 1 ps step, and the comparator's edges cut the step further.
-- Fix: reset is released at 14 ns and the run ends at 140 ns. The tolerance stays at reltol 1e-4, because the fundamental is read 60 dB below the second harmonic.
+- Fix: reset is released at 14 ns and the run ends at 140 ns. The tolerance stays at reltol 1e-4, because the fundamental is read 60 dB below the second harmonic. Reset has since moved to 2 ns, before the first clock edge (entry 'First decision read the preamps' start-up state'), and the tolerance to 1e-3 (README, section Run times).
 
 ## Command benches saw one cell
 - Failed: the sign and dac benches stopped with an unknown subcircuit.
@@ -239,3 +239,8 @@ transistor runs at tt unless said otherwise.
 - Failed: with the rising direction missing, the comparator bench printed a lead of 1 ns.
 - Cause: `vector(2)` holds 0 and 1, so the unset entry kept its initial value.
 - Fix: the vectors start at zero, and a direction that did not occur prints no figure, so the row fails on a missing figure.
+
+## First decision read the preamps' start-up state
+- Failed: in the whole circuit at tt, 11.5 GHz, with the clock starting at the reset release and the comparator's storage nodes powered up 0.15 V apart, one sign ended on code 31 instead of 45 (51.8 dB, improvement -0.4 dB). A 0.4 ns reset released at 44.45 ns also ended on code 31.
+- Cause: the SAR decided bit 5 at the first `valid` after the release, which comes before the preamps' first auto-zero, or, after a short reset, on a detector that still shows the previous code. The whole bench hid it by running the clock during reset.
+- Fix: a flop armed at the first `valid` after the release, so that this `valid` only auto-zeroes on mid-scale and bits 5 to 0 follow at the second to seventh. The whole bench releases reset at 2 ns, before the first edge. The SAR's Icarus test has the three cases (`wrong_first`, `short_reset`, `clock_start`), which the former SAR fails in every search, and `make reset-runs` ends on code 45 in 7 clocks in all three whole-circuit cases (`doc/reset_runs.md`).
