@@ -46,8 +46,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (core_runs.RunError, ValueError) as error:
-        print(f"dac_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    core_runs.bench_exit(main, "dac_bench")

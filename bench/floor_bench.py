@@ -38,8 +38,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (core_runs.RunError, PostError, ValueError) as error:
-        print(f"floor_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    core_runs.bench_exit(main, "floor_bench", (PostError,))

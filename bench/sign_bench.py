@@ -74,8 +74,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (core_runs.RunError, ValueError) as error:
-        print(f"sign_bench: {error}", file=sys.stderr)
-        sys.exit(1)
+    core_runs.bench_exit(main, "sign_bench")

@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 
 import numpy as np
 
@@ -140,3 +141,12 @@ def run_many(jobs, folder, workers=2):
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {name: pool.submit(run, deck, name, folder, probes) for name, deck, probes in jobs}
         return {name: future.result() for name, future in futures.items()}
+
+
+def bench_exit(main, name, errors=()):
+    """Run a command bench's main and exit with its status; a failed run prints why and exits 1."""
+    try:
+        sys.exit(main())
+    except (RunError, ValueError, *errors) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
