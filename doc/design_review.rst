@@ -219,3 +219,73 @@ runs named in the README and in ``doc/failures.md``.
      - the pair's idle current halved, which raised the floor 0.7 to 1.2 dB and cost 0.8 to
        1.7 dB of gain; the margin at slow, 10.5 GHz stays thin (``doc/failures.md``)
      - ``whole`` at every corner and band edge (row improvement); ``make balun-sign``
+
+Drawn core
+----------
+
+After the core was drawn and every bench moved to its extraction, the netlists, benches and notes
+were read again with the sign-off figures of commit 67d4128, and each finding was confirmed by a
+run before it was fixed. Figures are from the runs named in each row: the comparator figures are
+schematic, the whole-circuit and start-up figures are from the extracted RF core with the
+schematic bias, comparator and buffer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - The start-up row cannot fail: the bench read each reference's final value at 10.49 us and
+       its excursions from 10.0 to 10.49 us only, so its figure was at most 490 ns against a
+       1000 ns row, and a dead reference read 0 ns. Only the beta multiplier was judged, through
+       the pair current
+     - serious
+     - a 1.49 us window before the drive comes on; the beta multiplier, PTAT and flat cells each
+       held against half of their typical value, and 2490 ns for a branch that is dead or still
+       outside 5 % at the window's end
+     - row startup_time (0 ns at tt, slow and fast, commit 038be03); planted fault
+       ``tests/faults/flat_startup_missing.patch`` (2490 ns at slow, 1417 ns at tt)
+   * - A decision before the first auto-zero: the SAR decided bit 5 at the first ``valid`` after
+       the release. With the clock starting at the release and the storage nodes 0.15 V apart
+       one sign ended on code 31 (51.8 dB); a 0.4 ns reset released just before an edge did too
+     - serious
+     - the release is taken at a ``valid`` edge by one flop that arms the search, so the first
+       ``valid`` only auto-zeroes on mid-scale and bits 5 to 0 follow at the second to seventh;
+       the whole bench releases reset at 2 ns, before its first edge
+     - ``tests/test_sar.py`` (``wrong_first``, ``short_reset``, ``clock_start`` over every
+       target, with an unsynchronised release as a fault); ``make reset-runs``: code 45 in 7
+       clocks in all three cases (``doc/reset_runs.md``)
+   * - ``comp`` one gate ahead of ``valid``: 96 ps at fast (comp falling) to 291 ps at slow,
+       against 0.25 to 0.9 ns of next-state logic and setup in the slow standard-cell library,
+       which Icarus does not model
+     - serious
+     - an rppd and MIM delay in ``valid``'s own branch; the lead is 0.70, 0.91 and 1.39 ns at
+       fast, tt and slow, and the code changes 0.60 to 1.19 ns later, out of the detector's
+       settling time
+     - row comp_lead at every corner (comparator bench, both directions, commit fc21ab8); the
+       flow bench's setup slack once built (pending)
+   * - ``make whole``, the README's first command, stopped on a fresh clone because it did not
+       build the layout that the configuration simulates; so did ``make crossings``
+     - minor
+     - the GDS is a file target that every simulating make target depends on
+     - ``tests/test_readme_commands.py`` (dry run of each getting-started command from a tree
+       with no build folder)
+   * - Margins within one draw: improvement 6.27 dB at slow, 10.5 GHz, dac_range 1.5545 dB at
+       slow, comparator offset 0.0995 mV at 3 sigma of 30 samples
+     - minor
+     - none in this round. The improvement is bounded by the quadrature of the common-mode base
+       current, which no bias code reaches, and the model is to carry the measured offset and
+       noise
+     - rows improvement, dac_range and comparator_offset; model rows (pending)
+   * - CPU: 46 minutes for commit 67d4128, and the start-up fault adds three runs
+     - serious
+     - the drawn core's configuration runs beside the whole-circuit one instead of after it, at
+       reltol 1e-3 (its detector deck read the same phases within 0.06 deg at 1e-3 and 1e-4)
+     - run times in the CI log and the README
+   * - Checked and not a fault: the mid-scale window at 10 to 14 ns is settled (52.37 dB over 8
+       to 12 ns and 52.33 dB over 56 to 60 ns at code 32, tt, 11.5 GHz, short core runs)
+     - none
+     - the whole bench now prints the lowest and highest code seen in that window
+     - ``whole`` (midscale_code_min, midscale_code_max)

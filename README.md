@@ -30,7 +30,7 @@ and the tank's selectivity keep more than 51 dB below the output at the best cod
 | wacod_detector | HBT limiter at 1.5 mA, ring gate bias from a replica switch, residual delayed by two RC sections to match the limiter, MIM coupling from the sense node (the second through a low-pass), NMOS switch ring into 2.8 pF a side |
 | wacod_rfcore | pair, DAC and detector wired as one core; drawn by `layout/wacod_rfcore.py` |
 | wacod_bias | three references with start-up: a beta multiplier for the pair replica, a PTAT delta-Vbe cell over rppd for the DAC unit and the limiter, a flat delta-Vbe cell over rsil for the comparator and the buffer replica; base resistors, coupling capacitors, common mode |
-| wacod_comparator | two auto-zeroed resistively loaded PMOS preamplifiers with output offset storage, StrongARM latch, NAND SR latch, non-overlapping phases, `valid`; its start-up state is inside the subcircuit |
+| wacod_comparator | two auto-zeroed resistively loaded PMOS preamplifiers with output offset storage, StrongARM latch, NAND SR latch, non-overlapping phases, `valid` delayed so that `comp` leads it by at least 0.5 ns; its start-up state is inside the subcircuit |
 | wacod_buffer | series MIM tap into a 25 ohm base resistor, common-emitter npn13G2 (Nx=8), 0.17 pF output coupling |
 | wacod_core | wacod_rfcore, bias, comparator and buffer wired, with the trap MIM |
 | wacod_top | wacod_core and the SAR (`rtl/wacod_sar.sv`) in ngspice d_cosim with Icarus |
@@ -49,7 +49,7 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 | tank, trap, bc | inout | tank coil to vdd, trap coil to vss, buffer load coil to vdd |
 | out | out | AC-coupled 2 fin into 50 ohms |
 | clk | in | 50 MHz calibration clock |
-| rst_n | in | low holds the mid-scale code 100000 and resets the search |
+| rst_n | in | low holds the mid-scale code 100000 and resets the search; the first `valid` after the release only auto-zeroes the comparator on that code, and bits 5 to 0 are decided at the second to seventh |
 | done | out | high when the search has ended |
 | c5 to c0 | out | trim code, for test |
 
@@ -141,15 +141,23 @@ rerun on the present drawing, whose pair and sense resistor are unchanged.
 
 The project needs `signoff`, the sign-off command installed on the design machines. `make signoff`
 runs `signoff run signoff/wacod.toml`, which simulates the benches at the corners of
-`signoff/wacod.limits.toml` (a copy of the locked specification limits) and judges each row, then
-`signoff run signoff/wacod_rfcore.toml` for the drawn core. The last line of each is the verdict,
+`signoff/wacod.limits.toml` (a copy of the locked specification limits) and judges each row, and
+beside it `signoff run signoff/wacod_rfcore.toml` for the drawn core, whose log is printed after
+the first one ends. The last line of each is the verdict,
 and only SIGNOFF PASS is signed off. Rows that are not met yet, and parts that are not built yet,
 stand in `signoff/pending` with their reasons, so the verdict is SIGNOFF OPEN.
 
-Two planted faults are checked by the sign-off: `tests/faults/dac_bit5_steering_crossed.patch`
-(the drawn steering pair of the top DAC bit with its drains crossed) must fail the dac_range row,
-and
-`tests/faults/dac_taps_dropped.patch` (substrate taps left out of the DAC array) must fail DRC.
+Three planted faults are checked by the sign-off:
+
+| Patch | Slip | Must fail |
+|---|---|---|
+| `tests/faults/dac_bit5_steering_crossed.patch` | the drawn steering pair of the top DAC bit with its drains crossed | dac_range |
+| `tests/faults/flat_startup_missing.patch` | the flat reference without its start-up device | startup_time |
+| `tests/faults/dac_taps_dropped.patch` | substrate taps left out of the DAC array | DRC of the drawn core |
+
+The project adds one row of its own to the locked ones: comp_lead, at least 0.5 ns of lead of
+`comp` over `valid` in both decision directions at every corner, so that the SAR's flip-flops
+have their next-state logic and setup time.
 
 ## Run times
 
@@ -193,7 +201,9 @@ make test    # the project's tests (pytest over tests/)
 ```
 
 Both make a Python environment in `build/venv` and compile the search logic into
-`build/logic/wacod_sar.vvp` first. `make signoff` runs the whole sign-off, and `.ci/run` is what CI
+`build/logic/wacod_sar.vvp` first, and `make whole` draws the RF core into `build/layout`, since
+the bench simulates its extraction. `tests/test_readme_commands.py` checks, by a dry run from a
+tree with no build folder, that each command here makes every file that it simulates. `make signoff` runs the whole sign-off, and `.ci/run` is what CI
 runs. Longer runs are make targets outside CI, with their results in `doc/`:
 
 | Target | What it runs |
@@ -204,6 +214,7 @@ runs. Longer runs are make targets outside CI, with their results in `doc/`:
 | `make balun-sign` | floor, gain and collector peak at the best code at every corner and band edge, with the balun's phase error at +2 and -2 deg |
 | `make detector-check` | the detector's output for the balun's phase error reversed |
 | `make comparator-split` | comparator offset by part under mismatch |
+| `make reset-runs` | the whole circuit with the clock starting at the reset release from split comparator storage, and with a short reset pulse in mid-search (`doc/reset_runs.md`) |
 
 ## Repository
 
@@ -211,9 +222,9 @@ runs. Longer runs are make targets outside CI, with their results in `doc/`:
 |---|---|
 | circuit/ | one subcircuit a file, `circuit/lumped/` for the balun and coil models |
 | rtl/ | the search logic |
-| bench/ | ngspice decks of the benches and the harness they share |
+| bench/ | ngspice decks of the benches, the command benches (`sign`, `dac`, `floor`) and the harness they share |
 | layout/ | the RF core's drawing script, its PCell variants and picture |
-| tools/ | sizing table generator, measurement code (DFT, phasor fit, best-code search) and command benches |
+| tools/ | sizing table generator and measurement code (DFT, phasor fit, best-code search, core-run figures) |
 | doc/ | design review, design failures, crossings, sizing tables (generated by `tools/gmid_tables.py`) |
 | model/ | the Python model, not built yet |
 | signoff/ | sign-off configurations, locked limits copies, pending list |
