@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice, once before design and once during the first transistor cut. Every
-finding below names the run or test that covers it. Figures are schematic transistor figures from
-the sign-off run named in the README (``.ci/run`` of commit 249c47a), at tt unless a corner is
-named; the balun phase comparison is a short core run of its own.
+The plan was reviewed before design, during the first transistor cut, and again once the core
+was drawn. Every finding below names the run or test that covers it. Unless a row names another
+run, its figures come from the sign-off run named in the README, on the extracted RF core with the
+schematic bias, comparator and buffer; the comparator's rows are schematic figures of the bias and
+comparator alone. Figures are at tt unless a corner is named.
 
 .. list-table::
    :header-rows: 1
@@ -18,7 +19,7 @@ named; the balun phase comparison is a short core run of its own.
        fundamental 14 to 20 %, so a 0.8 % step rails the search
      - serious
      - DAC sized in base volts, +-35 mV end to end, 1.1 mV a step through 2 kohm base resistors
-     - ``dac`` bench, row dac_range (2.34 dB at tt, 3.50 dB at fast; the slow run stops, pending)
+     - ``dac`` bench, row dac_range (2.23 dB at tt, 1.55 dB at slow, 2.97 dB at fast)
    * - Settling in one half clock: bias node, detector RC and two preamps leave 10 % of a step
      - serious
      - StrongARM fires on the rising edge, ``valid`` clocks the SAR, auto-zero after the code
@@ -27,15 +28,14 @@ named; the balun phase comparison is a short core run of its own.
    * - Rejection at band edges and capacitor corners
      - serious
      - series LC trap at fin on the tank, capacitive tap into the buffer, output high-pass
-     - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement); 51.3 and
-       51.6 dB at tt, 44.2 dB at slow and 12.5 GHz; at fast the search goes the wrong way (27.2
-       dB), pending
+     - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement); 49.96 to
+       57.99 dB, the least at slow and 12.5 GHz
    * - 2f feedthrough through an imbalanced LO
      - serious
      - ring driven by a limiting HBT pair, gate bias from a replica switch; the detector bench
        prints the residual offset in steps beside its rows
-     - ``detector`` bench, figure feedthrough_steps (-2.9 and -3.5 steps at tt, 10.5 and 12.5
-       GHz), row sign (none wrong at tt, pending at slow and fast)
+     - ``detector`` bench, figure feedthrough_steps (-0.67 and -0.62 steps at tt, 10.5 and 12.5
+       GHz, -1.65 to -1.54 at slow), row sign (none wrong at any corner)
    * - Start-up unmeasurable on a working near-class-B pair
      - serious
      - supply ramp without drive, then -3 dBm on and the pair's mean current read over 50 ns
@@ -43,12 +43,12 @@ named; the balun phase comparison is a short core run of its own.
    * - Strobe and auto-zero on one edge
      - serious
      - non-overlapping phases, auto-zero only after ``valid`` and ended before the inputs reconnect
-     - ``comparator`` bench, row comparator_offset (0.19 mV at 3 sigma, pending)
+     - ``comparator`` bench, row comparator_offset (0.0988 mV at 3 sigma)
    * - Conversion gain at the corners
      - serious
      - wider tank (0.3 nH coil, 350 ohm across it), buffer at 6 mA with a 1:4 tap
-     - ``whole`` at both band edges, row gain (-1.9 dB at tt, 11.5 GHz; -9.3 dB worst, at
-       fast and 10.5 GHz)
+     - ``whole`` at both band edges, row gain (-3.82 dB at tt, 11.5 GHz; -9.11 dB worst, at
+       slow and 12.5 GHz)
    * - CPU time of the whole runs
      - serious
      - first run timed (about 6 s of CPU a simulated ns on a loaded machine), timeline cut to
@@ -57,7 +57,7 @@ named; the balun phase comparison is a short core run of its own.
    * - Buffer overdriven by the tank swing
      - minor
      - capacitive tap near 1:4 from the tank
-     - ``whole``, row collector_peak (1.44 V worst, fast), figure hd3_rejection_db; the buffer's
+     - ``whole``, row collector_peak (1.417 V worst, fast), figure hd3_rejection_db; the buffer's
        remixing of 2f and 3f onto fin is in ``doc/failures.md``
    * - Comparator offset budget
      - minor
@@ -66,7 +66,7 @@ named; the balun phase comparison is a short core run of its own.
    * - Supply current of driven devices
      - minor
      - budget taken with drive on
-     - ``whole``, row supply_current (9.7 mA at tt)
+     - ``whole``, row supply_current (10.48 mA at tt)
    * - DAC DNL from one wide device a bit
      - minor
      - bit k is one device of 2^k unit fingers (``ng``)
@@ -108,8 +108,9 @@ Corners and mismatch
 
 The sign-off run of commit ef29a3e met the rows at tt and missed them at the corners. Its causes,
 found by block runs and short core runs at fixed codes, and the five faults that a review of the
-revised plan found, are below with the run that now covers each. Figures are schematic, from the
-runs named in the README and in ``doc/failures.md``.
+revised plan found, are below with the run that now covers each. Figures in the last column come
+from the sign-off run named in the README unless the row names another run, and those in the middle
+column from the runs named in ``doc/failures.md``.
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +134,7 @@ runs named in the README and in ``doc/failures.md``.
        drawn core showed too little gain), which lighten the ring's load on the residual
      - ``detector`` bench, settle_ns and mv_per_step read 22 ns after the code change: on the
        extracted core settle_ns is 19.3 to 19.4 ns at tt and 20.8 to 21.4 ns at slow and fast,
-       over the 19 ns aimed at (listed in ``doc/failures.md``)
+       over the 19 ns aimed at (pending detector_settling)
    * - Detector phase parts at slow: -16.3 deg at slow, 12.5 GHz
      - serious
      - the residual is delayed by two rppd and MIM sections that track the limiter's loads

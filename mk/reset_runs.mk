@@ -22,6 +22,7 @@ define RESET_SPLIT_AWK
     next
 }
 /^tran 1p/ {
+    print "save v(xtop.xcore.xcomp.x2p) v(xtop.xcore.xcomp.x2n) v(xtop.xcore.xcomp.lp) v(xtop.xcore.xcomp.ln)"
     print
     print "let storage_x2_v = v(xtop.xcore.xcomp.x2p)[0] - v(xtop.xcore.xcomp.x2n)[0]"
     print "let storage_l_v = v(xtop.xcore.xcomp.lp)[0] - v(xtop.xcore.xcomp.ln)[0]"

@@ -244,3 +244,9 @@ transistor runs at tt unless said otherwise.
 - Failed: in the whole circuit at tt, 11.5 GHz, with the clock starting at the reset release and the comparator's storage nodes powered up 0.15 V apart, one sign ended on code 31 instead of 45 (51.8 dB, improvement -0.4 dB). A 0.4 ns reset released at 44.45 ns also ended on code 31.
 - Cause: the SAR decided bit 5 at the first `valid` after the release, which comes before the preamps' first auto-zero, or, after a short reset, on a detector that still shows the previous code. The whole bench hid it by running the clock during reset.
 - Fix: a flop armed at the first `valid` after the release, so that this `valid` only auto-zeroes on mid-scale and bits 5 to 0 follow at the second to seventh. The whole bench releases reset at 2 ns, before the first edge. The SAR's Icarus test has the three cases (`wrong_first`, `short_reset`, `clock_start`), which the former SAR fails in every search, and `make reset-runs` ends on code 45 in 7 clocks in all three whole-circuit cases (`doc/reset_runs.md`).
+
+## Sign-off run over its 45 minutes
+- Failed: the clean-clone `.ci/run` of commit bc34e91 took 45 min 13 s on 8 cores and 339 CPU-minutes, with SIGNOFF OPEN and SIGNOFF PASS.
+- Cause: the run is CPU-bound (339 CPU-minutes is 42.4 minutes on 8 cores at best). signoff dispatched eight runs at a time in row order, so the two fast whole runs started only when the first eight ended (16.5 minutes later) and the start-up runs came last, alone for about four minutes, before the faults' reruns. Each whole run also kept every vector of the extracted core, 1.6 GB a run.
+- Fix: the whole bench saves only the nodes that it measures (75 MB a run, 2 % less CPU in a run at tt), which lets the whole-circuit configuration run with two slots more than the cores, so all ten whole runs start at once, and the command benches run four core decks at a time.
+- Failed on the way: with only the measured nodes saved, the whole bench's `meas ... when v(done)={vdd/2}` found nothing, because `vdd` in a control expression is the node's vector, which was no longer saved. The bench stopped on the failed measure, as it should, and `v(vdd)` is now saved with the rest.
