@@ -35,14 +35,13 @@ whole: venv logic layout
 
 # The drawn core's configuration runs beside the longer whole-circuit one. Both write their
 # reports outside the tree and move them to build/signoff at the end, because every planted
-# fault copies the tree, build/ included, while the other run may still be writing there. Two
-# runs more than the cores let all ten whole-circuit runs start at once on 8 cores.
+# fault copies the tree, build/ included, while the other run may still be writing there.
 signoff: venv logic layout
 	@rm -rf build/signoff && mkdir -p build/signoff
 	$(ACTIVATE); out=$$(mktemp -d); \
 	( signoff run signoff/wacod_rfcore.toml --out $$out/wacod_rfcore > $$out/wacod_rfcore.log 2>&1; \
 	  echo $$? > $$out/wacod_rfcore.status ) & \
-	signoff run $(CONFIG) -j $$(( $$(nproc) + 2 )) --out $$out/wacod; status=$$?; wait; \
+	signoff run $(CONFIG) --out $$out/wacod; status=$$?; wait; \
 	echo; echo "signoff run signoff/wacod_rfcore.toml:"; cat $$out/wacod_rfcore.log; \
 	mv $$out/wacod $$out/wacod_rfcore build/signoff/; \
 	test $$status -eq 0 && test "$$(cat $$out/wacod_rfcore.status)" -eq 0

@@ -136,7 +136,7 @@ def run(deck_text, name, folder, probes):
     return waves
 
 
-def run_many(jobs, folder, workers=4):
+def run_many(jobs, folder, workers=2):
     """Run (name, deck, probes) jobs, a few at a time, one ngspice thread each."""
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
         futures = {name: pool.submit(run, deck, name, folder, probes) for name, deck, probes in jobs}

@@ -248,5 +248,6 @@ transistor runs at tt unless said otherwise.
 ## Sign-off run over its 45 minutes
 - Failed: the clean-clone `.ci/run` of commit bc34e91 took 45 min 13 s on 8 cores and 339 CPU-minutes, with SIGNOFF OPEN and SIGNOFF PASS.
 - Cause: the run is CPU-bound (339 CPU-minutes is 42.4 minutes on 8 cores at best). signoff dispatched eight runs at a time in row order, so the two fast whole runs started only when the first eight ended (16.5 minutes later) and the start-up runs came last, alone for about four minutes, before the faults' reruns. Each whole run also kept every vector of the extracted core, 1.6 GB a run.
-- Fix: the whole bench saves only the nodes that it measures (75 MB a run, 2 % less CPU in a run at tt), which lets the whole-circuit configuration run with two slots more than the cores, so all ten whole runs start at once, and the command benches run four core decks at a time.
+- Attempt: the whole bench saves only the nodes that it measures (75 MB a run, 2 % less CPU in a run at tt), and the whole-circuit configuration ran with two slots more than the cores, so that all ten whole runs started at once, with the command benches running four core decks at a time. The clean-clone `.ci/run` of commit 26fee30 then took 52 min 19 s and 388 CPU-minutes and failed: with 16 to 18 simulations on 8 cores every run slowed, the whole runs took 22 to 25 minutes, and all six detector runs of `signoff/wacod_rfcore.toml` and four of `signoff/wacod.toml` passed their 10 minute limit, so detector_phase and detector_gain gave no value.
+- Fix: signoff's own eight slots and two core decks at a time again, as in the run of bc34e91; the whole bench keeps saving only its measured nodes. The CPU total is not cut, so the sign-off stays near its 45 minutes.
 - Failed on the way: with only the measured nodes saved, the whole bench's `meas ... when v(done)={vdd/2}` found nothing, because `vdd` in a control expression is the node's vector, which was no longer saved. The bench stopped on the failed measure, as it should, and `v(vdd)` is now saved with the rest.

@@ -50,3 +50,6 @@ The comparator's `valid` was delayed while these runs were made, so each row nam
 netlist that it read, told apart by its md5 sum in the run's log. The positive late clock run was
 repeated on a later netlist and read the same figures to 0.001 dB. The negative late clock and the
 short reset runs read the comparator as it stands.
+
+The positive late clock run was made once more with `make reset-runs` on commit 26fee30, whose whole
+bench keeps only the nodes that it measures, and read the same code, clocks and figures.
