@@ -55,48 +55,55 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 91ea329 on a clean clone, on 23 December
-2026 (43.5 minutes on 8 cores). `signoff/wacod.toml` simulates the extracted netlist of
+Every figure below comes from the `.ci/run` of commit bc34e91 on a clean clone, on 24 December
+2026 (45 min 13 s on 8 cores). `signoff/wacod.toml` simulates the extracted netlist of
 `wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the schematics of the bias,
 comparator and buffer beside it, at the corners of the specification. The table is the one that
 signoff wrote (`build/signoff/wacod/spec/table.md`); signoff's own status words say "on the
 schematic" for every mixed netlist, so they are replaced here by what was simulated. The run ended
-SIGNOFF OPEN for `signoff/wacod.toml` and SIGNOFF PASS for `signoff/wacod_rfcore.toml`, with 145
-tests passed. The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
-and 2.8 pF that stand for the detector, so its offset row stays a schematic figure. Rows marked not
+SIGNOFF OPEN for `signoff/wacod.toml` and SIGNOFF PASS for `signoff/wacod_rfcore.toml`, with 168
+tests passed and the three planted faults caught. The comparator bench holds only the bias and the
+comparator, behind a fixed 560 ohm and 2.8 pF that stand for the detector, so its offset and lead
+rows stay schematic figures. Rows marked not
 measured are in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.474 | dB | tt fin=11500000000.0 | 58.474 | 58.474 | met, extracted core |
-| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.589 | dB | tt fin=11500000000.0 sample 1 | 58.589 | 59.707 | met, extracted core |
-| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.951 | dB | slow fin=12500000000.0 | 49.951 | 57.992 | met, extracted core |
-| Rejection gained by calibration over the mid-scale code | at least 6 | 6.2652 | dB | slow fin=10500000000.0 | 6.2652 | 12.642 | met, extracted core |
-| Conversion gain at -3 dBm input | at least -10 | -9.1071 | dB | slow fin=12500000000.0 | -9.1071 | -4.2767 | met, extracted core |
-| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.09952 | mV | tt, 3sigma of 30 samples | -0.08432 | 0.09952 | met on the schematic (bias and comparator alone) |
+| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.476 | dB | tt fin=11500000000.0 | 58.476 | 58.476 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.43 | dB | tt fin=11500000000.0 sample 3 | 58.43 | 59.478 | met, extracted core |
+| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.964 | dB | slow fin=12500000000.0 | 49.964 | 57.993 | met, extracted core |
+| Rejection gained by calibration over the mid-scale code | at least 6 | 6.2655 | dB | slow fin=10500000000.0 | 6.2655 | 12.63 | met, extracted core |
+| Conversion gain at -3 dBm input | at least -10 | -9.1072 | dB | slow fin=12500000000.0 | -9.1072 | -4.2767 | met, extracted core |
+| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.098849 | mV | tt, 3sigma of 30 samples | -0.084049 | 0.098849 | met on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | Distance of the search's final code from the best code, model | at most 4 |  | LSB |  |  |  | not measured |
 | Calibration clocks until the search ends, model | at most 8 |  |  |  |  |  | not measured |
-| Supply current at typical | at most 12 | 10.48 | mA | tt fin=11500000000.0 | 10.48 | 10.48 | met, extracted core |
+| Supply current at typical | at most 12 | 10.482 | mA | tt fin=11500000000.0 | 10.482 | 10.482 | met, extracted core |
 | Model against transistors, mid-scale rejection | at most 3 |  | dB |  |  |  | not measured |
 | Peak voltage at the pair's collectors | at most 1.5 | 1.4171 | V | fast fin=12500000000.0 | 1.1289 | 1.4171 | met, extracted core |
 | Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.5545 | dB | slow | 1.5545 | 2.9729 | met, extracted core |
 | Detector drive against the residual's amplitude axis | at most 10 | 4.3709 | deg | fast fin=10500000000.0 | 1.2003 | 4.3709 | met, extracted core |
 | Detector output per DAC step at typical | at least 0.1 | 0.1024 | mV | tt fin=12500000000.0 | 0.1024 | 0.1105 | met, extracted core |
-| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4327 | mA | fast | 1.4327 | 1.6293 | met, extracted core |
+| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4326 | mA | fast | 1.4326 | 1.6292 | met, extracted core |
 | Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
 | Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
 | Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Rejection after calibration, stretch | at least 52 | 49.951 | dB | slow fin=12500000000.0 | 49.951 | 57.992 | missed, extracted core (stretch) |
+| Rejection after calibration, stretch | at least 52 | 49.964 | dB | slow fin=12500000000.0 | 49.964 | 57.993 | missed, extracted core (stretch) |
 | Rejection held across a 60 C step without recalibration, model | at least 45 |  | dB |  |  |  | not measured (stretch) |
 | Rejection at the mid-scale code | no limit | 45.006 | dB | tt fin=10500000000.0 | 38.683 | 51.727 | measured, extracted core (stretch) |
-| Third-harmonic rejection after calibration | no limit | 36.104 | dB | tt fin=10500000000.0 | 32.806 | 38.591 | measured, extracted core (stretch) |
+| Third-harmonic rejection after calibration | no limit | 36.105 | dB | tt fin=10500000000.0 | 32.806 | 38.592 | measured, extracted core (stretch) |
+| Lead of comp over valid at the comparator, worse decision direction | at least 0.5 | 0.69585 | ns | fast | 0.69585 | 1.3935 | met on the schematic (bias and comparator alone) |
 
-At tt and 11.5 GHz the search ends at code 45 with 58.5 dB of rejection, from 52.2 dB at
-mid-scale, and 10.48 mA from the supply. Improvement is at least 6.27 dB, at slow, 10.5 GHz, where
+The whole bench releases reset at 2 ns, before its first clock edge, so the edge at 5 ns only
+auto-zeroes the comparator on mid-scale, the edges at 25 to 125 ns decide bits 5 to 0, and the run
+still ends at 140 ns with the mid-scale window (10 to 14 ns) on code 32 throughout. At tt and
+11.5 GHz the search ends at code 45 after 7 clocks (one auto-zero and six decisions) with 58.5 dB of
+rejection, from 52.2 dB at mid-scale, and 10.48 mA from the supply. `comp` leads `valid` by 0.70 ns
+at fast, 0.91 ns at tt and 1.39 ns at slow. The start-up bench finds every reference within 5 % of
+its final value by the end of the supply ramp at every corner. Improvement is at least 6.27 dB, at slow, 10.5 GHz, where
 the margin stays thin: with the balun's +2 deg the floor at the best code there is the quadrature of
 the base current that the drive's common-mode part makes, which no bias code removes
 (`doc/failures.md`). The sign bench of the same run found the best code from the output phasors at
@@ -128,8 +135,8 @@ carry short, equal wiring, and the limiter's bases share one track span. `signof
 signoff/wacod_rfcore.toml` checks the drawing with the kit's DRC deck, LVS and a capacitance
 extraction, and runs the detector bench on the extracted netlist. In the `.ci/run` named under
 Results it ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted DRC fault caught, and
-detector_phase on the extracted core of 1.26 to 4.37 deg over the three corners and both band
-edges (worst at fast, 10.5 GHz). The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
+detector_phase on the extracted core of 1.20 to 4.37 deg over the three corners and both band
+edges (worst at fast, 10.5 GHz), now at reltol 1e-3 as in `signoff/wacod.toml`. The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
 ring switches and lower-ohm delay sections brought it above 0.1 mV (`doc/failures.md`), and it is
 0.102 to 0.111 mV in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
 with resistance and finds 0.604 ohm in series with the 16.2 ohm sense resistor (3.7 %); it was not
@@ -167,26 +174,33 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
-The `.ci/run` named under Results took 43.5 minutes on 8 cores and 298 CPU-minutes, 2581 s of it in
-the two `signoff run` commands and 11 s in the tests. Wall time of each bench run, all started
-together:
+The `.ci/run` named under Results took 45 min 13 s on 8 cores and 339 CPU-minutes, 2687 s of it in
+the two `signoff run` commands, which run side by side, and 7 s in the tests. The drawn core's
+configuration ended after about 10 minutes. In the whole-circuit one signoff ran eight simulations
+at a time in row order, its spec rows took 2324 s and the reruns of its two circuit faults 361 s.
+Wall time of each bench run:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 7 corners and band edges, 3 mismatch samples | 12 to 20 min (fast the longest) |
-| sign | 3 | 14 min |
-| dac | 3 | 8 min |
+| whole | 7 corners and band edges, 3 mismatch samples | 15.5 to 17 min |
+| sign (two core decks at a time) | 3 | 14 to 15.5 min |
+| dac (two core decks at a time) | 3 | 9 min |
 | detector | 6 | 4 to 6 min |
-| startup | 3 | 5 min |
-| comparator | 30 samples | under 1 min |
-| planted DAC fault (dac bench redone on the redrawn core) | 3 | 4 min for the three |
-| drawn core's detector bench | 6 | 3.5 to 4.5 min |
+| startup | 3 | 4.5 to 5 min |
+| comparator | 30 samples and 3 corners | 0.5 to 1 min |
+| planted DAC and start-up faults | 3 each | about 6 min together |
+| drawn core's detector bench | 6 | 545 s for the six, beside the whole runs |
 
-The run is close to its 45 minute budget; the whole runs at fast set its length.
+The run is CPU-bound: 339 CPU-minutes are 42.4 minutes on 8 cores at best, so it sits at its
+45 minute budget. The two fast whole runs start only when the first eight end, and the start-up
+runs come last. Letting all ten whole runs start at once (two slots over the cores, with four core
+decks a command bench) made it worse: the `.ci/run` of commit 26fee30 took 52 min 19 s and 388
+CPU-minutes, and its detector runs passed their 10 minute limit (`doc/failures.md`, 'Sign-off run
+over its 45 minutes'). The configuration is back to signoff's own slots; only the whole bench's
+smaller memory (it keeps the nodes that it measures) stays from that change.
 
 On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
-with whole runs of 6.5 to 11 minutes. The drawn core's configuration adds about 5 minutes (its six
-detector runs on the extracted netlist). `.ci/run` prints the time of every bench run after the
+with whole runs of 6.5 to 11 minutes. `.ci/run` prints the time of every bench run after the
 sign-off.
 
 ## Getting started
