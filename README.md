@@ -197,7 +197,9 @@ runs come last. Letting all ten whole runs start at once (two slots over the cor
 decks a command bench) made it worse: the `.ci/run` of commit 26fee30 took 52 min 19 s and 388
 CPU-minutes, and its detector runs passed their 10 minute limit (`doc/failures.md`, 'Sign-off run
 over its 45 minutes'). The configuration is back to signoff's own slots; only the whole bench's
-smaller memory (it keeps the nodes that it measures) stays from that change.
+smaller memory (it keeps the nodes that it measures) stays from that change. The `.ci/run` of commit
+d8d3a58, which has that configuration, took 45 min 20 s and 341 CPU-minutes on a clean clone
+(SIGNOFF OPEN and SIGNOFF PASS, the same figures).
 
 On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
 with whole runs of 6.5 to 11 minutes. `.ci/run` prints the time of every bench run after the
