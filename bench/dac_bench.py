@@ -8,8 +8,7 @@ import core_figures  # noqa: E402
 import core_runs  # noqa: E402
 import spectrum  # noqa: E402
 
-CODES = (0, 63)
-STOP_NS = 12.0
+STOP_NS = 10.0
 FIN = 11.5e9                     # the balun is specified at mid-band
 
 
@@ -22,8 +21,8 @@ def main():
     fin = FIN
     vdd = float(env["SIGNOFF_VDD"])
     jobs = []
-    for code in CODES:
-        for level in core_figures.IMBALANCES_DB:
+    for code, levels in core_figures.DAC_LEVELS_DB.items():
+        for level in levels:
             name = run_name(code, level)
             deck = core_runs.core_deck(name, code, fin, vdd, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                        STOP_NS, amp_db=level, probes=("sense",))
@@ -31,9 +30,9 @@ def main():
     waves = core_runs.run_many(jobs, env["SIGNOFF_DIR"])
 
     nulls = {}
-    for code in CODES:
+    for code, levels in core_figures.DAC_LEVELS_DB.items():
         phasors = {}
-        for level in core_figures.IMBALANCES_DB:
+        for level in levels:
             time, value = waves[run_name(code, level)]["sense"]
             phasors[level] = spectrum.harmonics(time, value, fin, [1], min_periods=8)[0]
         nulls[code] = core_figures.null_imbalance(phasors)

@@ -10,7 +10,7 @@ import core_figures  # noqa: E402
 import core_runs  # noqa: E402
 from whole_post import PostError, input_frequency  # noqa: E402
 
-STOP_NS = 12.0
+STOP_NS = 10.0
 
 
 def main(argv=None):

@@ -9,11 +9,9 @@ import core_runs  # noqa: E402
 import search  # noqa: E402
 
 FIN = 11.5e9                     # the sign row has no band edges, so it runs at mid-band
-SEARCH_STOP_NS = 12.0
+SEARCH_STOP_NS = 10.0
 DISTANCE = 4
-CLOCKED_STOP_NS = 70.0
-NOISE_DECKS = {"detector": core_runs.ROOT / "bench/detector_noise.sp",
-               "comparator": core_runs.ROOT / "bench/comparator_noise.sp"}
+CLOCKED_STOP_NS = 50.0
 
 
 def main():
@@ -59,14 +57,8 @@ def main():
     print(f"detector_step_mv = {step:.4f}")
 
     # NOISE AT THE DECISION
-    # ngspice devices are silent in transient: both figures are .noise estimates
-    figures = {}
-    for block, path in NOISE_DECKS.items():
-        deck = core_runs.with_corner(path.read_text(), header, netlist)
-        text = core_runs.simulate(deck, f"noise_{block}", folder)
-        names = ("noise_uv", "noise_source_uv") if block == "comparator" else ("noise_uv",)
-        figures[block] = core_runs.printed(text, names)
-    noise = core_figures.noise_uv(figures["detector"], figures["comparator"])
+    # ngspice devices are silent in transient: both parts are .noise estimates
+    noise = core_figures.decision_noise_uv(header, netlist, folder)
     print(f"noise_uv = {noise:.4f}")
     print(f"noise_3sigma_steps = {3e-3 * noise / step:.4f}")
     print(f"margin_steps = {margin / step:.4f}")

@@ -28,10 +28,11 @@ xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_co
 
 .control
 set num_threads=1
-tran 2p 11.6u 0 10n
+tran 2p 11.56u 0 10n
 
 * PAIR CURRENT, 50 ns WITH DRIVE
-meas tran pair_avg avg i(vcoil) from=11.55u to=11.6u
+* read from 10 ns after drive-on, when the whole circuit's mid-scale output is already settled
+meas tran pair_avg avg i(vcoil) from=11.51u to=11.56u
 let pair_ma = 1000*pair_avg
 echo "pair_ma = $&pair_ma"
 

@@ -227,22 +227,24 @@ def test_detector_main_prints_figures(tmp_path, capsys):
 
 # DAC RANGE
 
+LEVELS_DB = core_figures.DAC_LEVELS_DB[63]
+
 def test_null_imbalance_known_answer():
     # residual grows along +x with the p side's excess; the code cancels 2.2 dB of it
-    phasors = {level: complex(0.1e-3 * (level - 2.2), 0.05e-3) for level in core_figures.IMBALANCES_DB}
+    phasors = {level: complex(0.1e-3 * (level - 2.2), 0.05e-3) for level in LEVELS_DB}
     assert core_figures.null_imbalance(phasors) == pytest.approx(2.2, abs=1e-9)
-    phasors = {level: complex(-0.2e-3 * (level + 1.1), 0.05e-3) for level in core_figures.IMBALANCES_DB}
+    phasors = {level: complex(-0.2e-3 * (level + 1.1), 0.05e-3) for level in LEVELS_DB}
     assert core_figures.null_imbalance(phasors) == pytest.approx(-1.1, abs=1e-9)
 
 
 def test_null_imbalance_outside_sweep_fails():
-    phasors = {level: complex(0.1e-3 * (level - 7.0), 0.0) for level in core_figures.IMBALANCES_DB}
+    phasors = {level: complex(0.1e-3 * (level - 7.0), 0.0) for level in LEVELS_DB}
     with pytest.raises(ValueError):
         core_figures.null_imbalance(phasors)
 
 
 def test_null_imbalance_flat_fails():
-    phasors = {level: complex(0.1e-3, 0.0) for level in core_figures.IMBALANCES_DB}
+    phasors = {level: complex(0.1e-3, 0.0) for level in LEVELS_DB}
     with pytest.raises(core_runs.RunError):
         core_figures.null_imbalance(phasors)
 
@@ -258,14 +260,14 @@ def comp_wave(levels, vdd=1.2):
 
 
 def test_decisions_read_each_edge():
-    time, comp = comp_wave([1, 0, 1])
-    assert core_figures.decisions(time, comp, 1.2) == [True, False, True]
-    time, comp = comp_wave([0, 1, 1])
-    assert core_figures.decisions(time, comp, 1.2) == [False, True, True]
+    time, comp = comp_wave([1, 0])
+    assert core_figures.decisions(time, comp, 1.2) == [True, False]
+    time, comp = comp_wave([0, 1])
+    assert core_figures.decisions(time, comp, 1.2) == [False, True]
 
 
 def test_decisions_between_rails_fail():
-    time, comp = comp_wave([1, 0.5, 1])
+    time, comp = comp_wave([1, 0.5])
     with pytest.raises(core_runs.RunError):
         core_figures.decisions(time, comp, 1.2)
 

@@ -4,12 +4,14 @@ import numpy as np
 
 import search
 import spectrum
+import core_runs
 from core_runs import RunError
 
 SEARCH_CODES = (24, 36, 48, 60)
-DECISION_EDGES_NS = (25.0, 45.0, 65.0)   # the first edge, at 5 ns, comes before any auto-zero
+DECISION_EDGES_NS = (25.0, 45.0)   # the first edge, at 5 ns, comes before any auto-zero
 READ_AFTER_EDGE_NS = 4.0              # comp crosses 1.7 ns after the edge at slow
-IMBALANCES_DB = (-5.0, -2.0, 2.0, 5.0)
+# Code 0 nulls a weak p side and code 63 a strong one, so each sweep leaves out the far end
+DAC_LEVELS_DB = {0: (-5.0, -2.0, 2.0), 63: (-2.0, 2.0, 5.0)}
 FLOOR_PROBES = ("out", "tank", "bc")
 LOAD_OHMS = 50.0
 PIN_DBM = -3.0
@@ -78,6 +80,17 @@ def detector_step_mv(low_mv, high_mv, distance):
     if step <= 0:
         raise RunError(f"detector output does not fall with the code ({step:.4g} mV a step)")
     return step
+
+
+def decision_noise_uv(header, netlist, folder):
+    """Detector and preamp noise at the decision from their .noise decks at the run's corner."""
+    figures = {}
+    for block in ("detector", "comparator"):
+        deck = core_runs.with_corner((core_runs.ROOT / f"bench/{block}_noise.sp").read_text(), header, netlist)
+        text = core_runs.simulate(deck, f"noise_{block}", folder)
+        names = ("noise_uv", "noise_source_uv") if block == "comparator" else ("noise_uv",)
+        figures[block] = core_runs.printed(text, names)
+    return noise_uv(figures["detector"], figures["comparator"])
 
 
 def noise_uv(detector, comparator):

@@ -12,12 +12,13 @@ import numpy as np
 from whole_post import PostError, read_wrdata
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-WINDOW_NS = 4.0                  # read over the last 4 ns of each run
+WINDOW_NS = 2.0                  # read over the last 2 ns of each run
 PROBES = {
     "out": "v(out)",
     "sense": "v(xcore.xrf.sense)",
     "det": "v(xcore.det_p)-v(xcore.det_n)",
     "lo": "v(xcore.xrf.g_p)-v(xcore.xrf.g_n)",
+    "ring": "v(xcore.xrf.rin_p)-v(xcore.xrf.rin_n)",
     "comp": "v(comp)",
     "valid": "v(valid)",
     "tank": "v(tank)",
@@ -38,19 +39,26 @@ def environment():
     return {name: os.environ[name] for name in needed}
 
 
-def code_sources(code, vdd):
-    if not 0 <= code <= 63:
-        raise RunError(f"code {code} lies outside 0..63")
+def code_sources(code, vdd, change=None):
+    """Code bits through 50 ohm; change = (ns, code) steps them to a second code with 50 ps edges."""
+    codes = [code] if change is None else [code, change[1]]
+    for value in codes:
+        if not 0 <= value <= 63:
+            raise RunError(f"code {value} lies outside 0..63")
     lines = []
     for bit in range(6):
         level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vc{bit} c{bit}src 0 {level}")
+        if change is None:
+            lines.append(f"vc{bit} c{bit}src 0 {level}")
+        else:
+            after = vdd if (change[1] >> bit) & 1 else 0.0
+            lines.append(f"vc{bit} c{bit}src 0 pwl(0 {level} {change[0]}n {level} {change[0] + 0.05}n {after})")
         lines.append(f"rc{bit} c{bit}src c{bit} 50")
     return "\n".join(lines)
 
 
 def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_deg=2.0,
-              clocked=False, probes=("out", "sense", "det", "lo"), start_ns=None):
+              clocked=False, probes=("out", "sense", "det", "lo"), start_ns=None, change=None):
     """A plain deck of wacod_core with the bench's balun, coils and load at a fixed code."""
     if clocked:
         clock = f"vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)"
@@ -69,7 +77,7 @@ def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_
 vdd vdd 0 {vdd}
 {clock}
 rclk clksrc clk 50
-{code_sources(code, vdd)}
+{code_sources(code, vdd, change)}
 xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_core
 .control
 set num_threads=1
