@@ -14,6 +14,9 @@ include mk/crossings.mk
 include mk/checks.mk
 include mk/comparator.mk
 include mk/reset_runs.mk
+include mk/logic_bench.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 $(VENV)/bin/activate: requirements.txt
 	$(PYTHON) -m venv $(VENV)

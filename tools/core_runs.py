@@ -67,6 +67,8 @@ def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_
     saves = []
     for probe in probes:
         saves.append(f"wrdata {name}_{probe}.txt {PROBES[probe]}")
+    # keep only the probed node voltages: storing every node of the extracted core costs time
+    kept = sorted({node for probe in probes for node in re.findall(r"v\([^)]*\)", PROBES[probe])})
     start = stop_ns - WINDOW_NS if start_ns is None else start_ns
     return f"""{name}
 .include {header}
@@ -81,6 +83,7 @@ rclk clksrc clk 50
 xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_core
 .control
 set num_threads=1
+save {" ".join(kept)}
 tran 1p {stop_ns}n {start}n
 {chr(10).join(saves)}
 .endc

@@ -251,3 +251,14 @@ transistor runs at tt unless said otherwise.
 - Attempt: the whole bench saves only the nodes that it measures (75 MB a run, 2 % less CPU in a run at tt), and the whole-circuit configuration ran with two slots more than the cores, so that all ten whole runs started at once, with the command benches running four core decks at a time. The clean-clone `.ci/run` of commit 26fee30 then took 52 min 19 s and 388 CPU-minutes and failed: with 16 to 18 simulations on 8 cores every run slowed, the whole runs took 22 to 25 minutes, and all six detector runs of `signoff/wacod_rfcore.toml` and four of `signoff/wacod.toml` passed their 10 minute limit, so detector_phase and detector_gain gave no value.
 - Fix: signoff's own eight slots and two core decks at a time again, as in the run of bc34e91; the whole bench keeps saving only its measured nodes. The CPU total is not cut, so the sign-off stays near its 45 minutes.
 - Failed on the way: with only the measured nodes saved, the whole bench's `meas ... when v(done)={vdd/2}` found nothing, because `vdd` in a control expression is the node's vector, which was no longer saved. The bench stopped on the failed measure, as it should, and `v(vdd)` is now saved with the rest.
+
+## Model bench over its CPU share
+- Failed: the first model bench took 1556 CPU-seconds at tt (26 CPU-minutes, 14 minutes of wall time), against about 10 CPU-minutes a corner. Its 48 ns step run alone took 723 s.
+- Cause: the core decks had no `save` line, so the step run, which stores from 0 ns, kept every node of the extracted core at every step. Each single-bit run lasted 10 ns, although the core's RF settles within 3 ns (code 32 at tt read 52.45 dB over 2 to 3 ns and 52.34 dB over 20 to 21 ns).
+- Fix: core decks save only the nodes that they probe, the single-bit, reversed-balun and stepped-temperature runs last 4 ns and are read over 3 to 4 ns, and the code step comes at 20 ns in a 44 ns run. The bench took 454 CPU-seconds at tt with the same final code (45) and agreement 0.49 dB.
+- Failed on the way: the whole circuit's mid-scale run cut to 6 ns and read over 4 to 6 ns gave 50.43 dB instead of 51.93 dB (agreement 1.99 dB), so it still runs 10 ns and is read over 8 to 10 ns, as the whole bench's own mid-scale window is settled by then.
+
+## Search five codes off at slow
+- Failed: the model's search at slow (ss, 1.08 V, -40 C) ends on code 46 against a best code of 51, 5 codes off against the 4 allowed (3 without the noise term). Its rejection there is 55.1 dB, so the 45 dB row at the worst final code is met. tt and fast end 4 and 3 codes off.
+- Cause: the detector gives 0.073 mV a step at slow, against 0.106 at tt, because the PTAT DAC unit is smallest when cold. The comparator offset row's 0.1 mV is then 1.37 steps, the detector's feedthrough -1.08 steps and 3 sigma of the decision noise (72 uV rms, a .noise estimate) 2.96 steps, which add to 5.4 steps.
+- Fix: none yet. The candidates are a DAC unit that does not fall when cold (it would also widen dac_range at slow, but coarsen the steps at slow, where improvement has 0.27 dB of margin), a detector with less 2 fin feedthrough, and a larger filter capacitance against its kT/C noise (which slows a settling already over its 19 ns). None has been simulated.
