@@ -5,6 +5,7 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import sys
 
 import numpy as np
@@ -158,9 +159,17 @@ def core_jobs(header, netlist, vdd, prefix=""):
 
 def midscale_whole_deck(name, header, netlist, vdd, folder):
     """wacod_top held in reset, clock running, for the mid-scale comparison."""
-    top = (ROOT / "circuit/wacod_top.sp").read_text().replace("$ROOT", str(ROOT))
+    # ngspice lower-cases the strings of a .model card, so the compiled SAR is copied beside the deck
+    # under a lower-case name and named relative to it
+    logic = ROOT / "build/logic/wacod_sar.vvp"
+    if not logic.is_file():
+        raise core_runs.RunError(f"no compiled search logic at {logic}")
+    shutil.copyfile(logic, pathlib.Path(folder) / "wacod_sar.vvp")
+    top = (ROOT / "circuit/wacod_top.sp").read_text()
+    if top.count("$ROOT/build/logic/wacod_sar.vvp") != 1:
+        raise core_runs.RunError("circuit/wacod_top.sp does not name $ROOT/build/logic/wacod_sar.vvp once")
     top_file = pathlib.Path(folder) / "wacod_top_run.sp"
-    top_file.write_text(top)
+    top_file.write_text(top.replace("$ROOT/build/logic/wacod_sar.vvp", "./wacod_sar.vvp"))
     return f"""{name}
 .include {header}
 .include {netlist}

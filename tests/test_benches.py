@@ -1,5 +1,6 @@
 import cmath
 import math
+import os
 
 import numpy as np
 import pytest
@@ -284,3 +285,24 @@ def test_code_sources_out_of_range_fail():
         core_runs.code_sources(64, 1.2)
     assert "vc5 c5src 0 1.2" in core_runs.code_sources(32, 1.2)
     assert "vc0 c0src 0 0.0" in core_runs.code_sources(32, 1.2)
+
+
+@pytest.mark.parametrize("message", ["/tmp/run/wacod_sar.vvp: Unable to open input file.",
+                                     "Message: Warning: mismatched XSPICE/co-simulator input counts: 3/0."])
+def test_simulate_fails_when_the_cosimulation_is_lost(tmp_path, monkeypatch, message):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\necho '{message}'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(core_runs.RunError):
+        core_runs.simulate("title\n.end\n", "deck", tmp_path)
+
+
+def test_simulate_passes_a_clean_log(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'tran done'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    assert "tran done" in core_runs.simulate("title\n.end\n", "deck", tmp_path)

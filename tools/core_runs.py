@@ -102,7 +102,9 @@ def simulate(deck_text, name, folder):
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
                               env={**os.environ, "ROOT": str(ROOT)})
     text = log.read_text()
-    if done.returncode != 0 or "\nError" in text or "Simulation interrupted" in text:
+    # a co-simulation that did not load leaves ngspice running with undriven outputs
+    cosim_lost = "Unable to open input file" in text or "mismatched XSPICE/co-simulator" in text
+    if done.returncode != 0 or "\nError" in text or "Simulation interrupted" in text or cosim_lost:
         raise RunError(f"ngspice failed on {deck}; see {log}")
     return text
 

@@ -262,3 +262,8 @@ transistor runs at tt unless said otherwise.
 - Failed: the model's search at slow (ss, 1.08 V, -40 C) ends on code 46 against a best code of 51, 5 codes off against the 4 allowed (3 without the noise term). Its rejection there is 55.1 dB, so the 45 dB row at the worst final code is met. tt and fast end 4 and 3 codes off.
 - Cause: the detector gives 0.073 mV a step at slow, against 0.106 at tt, because the PTAT DAC unit is smallest when cold. The comparator offset row's 0.1 mV is then 1.37 steps, the detector's feedthrough -1.08 steps and 3 sigma of the decision noise (72 uV rms, a .noise estimate) 2.96 steps, which add to 5.4 steps.
 - Fix: none yet. The candidates are a DAC unit that does not fall when cold (it would also widen dac_range at slow, but coarsen the steps at slow, where improvement has 0.27 dB of margin), a detector with less 2 fin feedthrough, and a larger filter capacitance against its kT/C noise (which slows a settling already over its 19 ns). None has been simulated.
+
+## Model's whole run lost its search logic in a clean clone
+- Failed: in the clean-clone `.ci/run` of commit af121dd, model_agreement read 10.25 dB at tt (whole circuit at mid-scale 42.17 dB against the model's 52.42 dB), though the same bench gave 0.49 dB in the working tree, and the planted bus fault could catch nothing.
+- Cause: the bench wrote the SAR's path into the d_cosim card, and ngspice lower-cases the strings of a `.model` card, so `/tmp/ci.oEwg/...` became a file that does not exist. Icarus did not load, ngspice went on with the code lines undriven, and the run reported no error.
+- Fix: the compiled SAR is copied beside the deck and named by a relative, lower-case path, as signoff does for the whole bench, and every core run now fails on a co-simulation that did not load (tests in `tests/test_benches.py`). In a copy of the tree under a mixed-case path the bench gave 0.49 dB again.
