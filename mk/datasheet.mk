@@ -21,7 +21,7 @@ endef
 export DATASHEET_BENCH
 
 .PHONY: gain-sweep datasheet-plots
-gain-sweep: venv layout
+gain-sweep: venv logic layout
 	@mkdir -p $(DATASHEET_DIR)
 	sed 's/^name = "wacod"/name = "wacod_datasheet"/' $(CONFIG) > $(DATASHEET_CONFIG)
 	echo "$$DATASHEET_BENCH" >> $(DATASHEET_CONFIG)
