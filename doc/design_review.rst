@@ -279,12 +279,13 @@ schematic bias, comparator and buffer.
      - none in this round. The improvement is bounded by the quadrature of the common-mode base
        current, which no bias code reaches, and the model is to carry the measured offset and
        noise
-     - rows improvement, dac_range and comparator_offset; model rows (pending)
+     - rows improvement, dac_range and comparator_offset; the model's search_rejection row
+       (55.1 dB at slow) and its search row, missed at slow (pending)
    * - CPU: 46 minutes for commit 67d4128, and the start-up fault adds three runs
      - serious
      - the drawn core's configuration runs beside the whole-circuit one instead of after it, at
        reltol 1e-3 (its detector deck read the same phases within 0.06 deg at 1e-3 and 1e-4)
-     - run times in the CI log and the README
+     - run times in the CI log and the README (the .ci/run that the README names took 48 min 0 s, over its 45 minutes)
    * - Checked and not a fault: the mid-scale window at 10 to 14 ns is settled (52.37 dB over 8
        to 12 ns and 52.33 dB over 56 to 60 ns at code 32, tt, 11.5 GHz, short core runs)
      - none

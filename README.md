@@ -55,17 +55,18 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit bc34e91 on a clean clone, on 24 December
-2026 (45 min 13 s on 8 cores). `signoff/wacod.toml` simulates the extracted netlist of
-`wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the schematics of the bias,
-comparator and buffer beside it, at the corners of the specification. The table is the one that
-signoff wrote (`build/signoff/wacod/spec/table.md`); signoff's own status words say "on the
-schematic" for every mixed netlist, so they are replaced here by what was simulated. The run ended
-SIGNOFF OPEN for `signoff/wacod.toml` and SIGNOFF PASS for `signoff/wacod_rfcore.toml`, with 168
-tests passed and the three planted faults caught. The comparator bench holds only the bias and the
-comparator, behind a fixed 560 ohm and 2.8 pF that stand for the detector, so its offset and lead
-rows stay schematic figures. Rows marked not
-measured are in `signoff/pending` with their reasons.
+Every figure below comes from the `.ci/run` of commit 3d7839f on a clean clone, on 24 December
+2026 (48 min 0 s on 8 cores). `signoff/wacod.toml` simulates the extracted netlist of `wacod_rfcore`
+(pair, DAC and detector, capacitance extraction) with the schematics of the bias, comparator and
+buffer beside it, at the corners of the specification. The table is the one that signoff wrote
+(`build/signoff/wacod/spec/table.md`). signoff's own status words say "on the schematic" for every
+mixed netlist, so they are replaced here by what was simulated. The run ended SIGNOFF OPEN for
+`signoff/wacod.toml` and SIGNOFF PASS for `signoff/wacod_rfcore.toml`, with 278 tests passed
+and the five planted faults caught. The comparator bench holds only the bias and the comparator,
+behind a fixed 560 ohm and 2.8 pF that stand for the detector, so its offset and lead rows stay
+schematic figures. The model rows come from `model/wacod_model.py` with parameters from short runs
+of the extracted core at each corner. Rows that are missed are in `signoff/pending` with their
+reasons. `doc/datasheet.md` gives the same figures by parameter, with the curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -76,26 +77,27 @@ measured are in `signoff/pending` with their reasons.
 | Conversion gain at -3 dBm input | at least -10 | -9.1072 | dB | slow fin=12500000000.0 | -9.1072 | -4.2767 | met, extracted core |
 | Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.098849 | mV | tt, 3sigma of 30 samples | -0.084049 | 0.098849 | met on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| Distance of the search's final code from the best code, model | at most 4 |  | LSB |  |  |  | not measured |
-| Calibration clocks until the search ends, model | at most 8 |  |  |  |  |  | not measured |
+| Distance of the search's final code from the best code, model | at most 4 | 5 | LSB | slow | 3 | 5 | missed, model with parameters from the extracted core |
+| Calibration clocks until the search ends, model | at most 8 | 7 |  | tt | 7 | 7 | met, model with parameters from the extracted core |
 | Supply current at typical | at most 12 | 10.482 | mA | tt fin=11500000000.0 | 10.482 | 10.482 | met, extracted core |
-| Model against transistors, mid-scale rejection | at most 3 |  | dB |  |  |  | not measured |
+| Model against transistors, mid-scale rejection | at most 3 | 0.4947 | dB | tt | 0.4947 | 0.4947 | met, model with parameters from the extracted core |
 | Peak voltage at the pair's collectors | at most 1.5 | 1.4171 | V | fast fin=12500000000.0 | 1.1289 | 1.4171 | met, extracted core |
-| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.5545 | dB | slow | 1.5545 | 2.9729 | met, extracted core |
+| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.5628 | dB | slow | 1.5628 | 2.9842 | met, extracted core |
 | Detector drive against the residual's amplitude axis | at most 10 | 4.3709 | deg | fast fin=10500000000.0 | 1.2003 | 4.3709 | met, extracted core |
 | Detector output per DAC step at typical | at least 0.1 | 0.1024 | mV | tt fin=12500000000.0 | 0.1024 | 0.1105 | met, extracted core |
-| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4326 | mA | fast | 1.4326 | 1.6292 | met, extracted core |
+| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.431 | mA | fast | 1.431 | 1.6276 | met, extracted core |
 | Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
-| Failures of the self-checking logic bench | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
+| Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
+| Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.2001 | ns | tt | 0.2001 | 0.2001 | met, routed by OpenROAD |
+| Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.1796 | ns | tt | 0.1796 | 0.1796 | met, routed by OpenROAD |
+| Routing and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met, routed by OpenROAD |
 | Rejection after calibration, stretch | at least 52 | 49.964 | dB | slow fin=12500000000.0 | 49.964 | 57.993 | missed, extracted core (stretch) |
-| Rejection held across a 60 C step without recalibration, model | at least 45 |  | dB |  |  |  | not measured (stretch) |
+| Rejection held across a 60 C step without recalibration, model | at least 45 | 57.727 | dB | fast | 57.727 | 58.032 | met, model with parameters from the extracted core (stretch) |
 | Rejection at the mid-scale code | no limit | 45.006 | dB | tt fin=10500000000.0 | 38.683 | 51.727 | measured, extracted core (stretch) |
 | Third-harmonic rejection after calibration | no limit | 36.105 | dB | tt fin=10500000000.0 | 32.806 | 38.592 | measured, extracted core (stretch) |
 | Lead of comp over valid at the comparator, worse decision direction | at least 0.5 | 0.69585 | ns | fast | 0.69585 | 1.3935 | met on the schematic (bias and comparator alone) |
+| Rejection at the search's worst final code over offset signs and noise, model | at least 45 | 55.078 | dB | slow | 55.078 | 57.842 | met, model with parameters from the extracted core |
 
 The whole bench releases reset at 2 ns, before its first clock edge, so the edge at 5 ns only
 auto-zeroes the comparator on mid-scale, the edges at 25 to 125 ns decide bits 5 to 0, and the run
@@ -113,6 +115,20 @@ and 2.21 steps at 3 sigma against a margin of 2.96, 2.01 and 2.85 steps four cod
 one. The detector bench gives 0.102 to 0.111 mV a step at tt, 0.071 to 0.076 at slow and 0.131 to
 0.143 at fast, with a feedthrough offset of -0.62 to -0.67, -1.54 to -1.65 and -0.22 to -0.26 steps,
 and reads the balun at the core's pins as 0.98 to 1.00 dB and 2.36 to 2.50 deg.
+
+The model bench takes the sense node's fundamental at mid-scale and with each bit flipped, one
+device's fundamental (from the balun's phase error reversed), the detector's gain, lead and
+feedthrough (from a step from code 32 to 48), the comparator's systematic offset and the .noise
+estimate of the decision noise, and runs the search clock by clock as `rtl/wacod_sar.sv` does. Its
+nominal search ends on code 45 at tt, 49 at slow and 42 at fast. Over both offset signs and 3 sigma
+of noise it ends at most 4, 5 and 3 codes from its best code (46, 51 and 42), and 2, 3 and 1 codes
+without the noise, so the search row is missed at slow, where the detector gives only 0.073 mV a
+step. The rejection at that worst code is still 55.1 dB. At tt the model's mid-scale rejection is
+52.42 dB against 51.93 dB for the whole circuit held at mid-scale. The logic bench found no failure
+over the 64 null codes, the reset test no unknown output, and the SAR routed by the PDK's stock
+OpenROAD flow has 0.200 ns of setup and 0.180 ns of hold slack over the slow and fast corners with
+a 5 % derate, with no routing or DRC violation. The constraints let `comp` arrive as late as 0.70 ns
+before the `valid` edge that clocks the SAR, the comparator bench's lead at fast.
 
 On the schematic core (sign-off run of commit 17a697c, before the drawing and the halved idle
 current of the pair) every binding row that has a bench was met: rejection 50.9 to 58.8 dB,
@@ -176,32 +192,34 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
-The `.ci/run` named under Results took 45 min 13 s on 8 cores and 339 CPU-minutes, 2687 s of it in
-the two `signoff run` commands, which run side by side, and 7 s in the tests. The drawn core's
-configuration ended after about 10 minutes. In the whole-circuit one signoff ran eight simulations
-at a time in row order, its spec rows took 2324 s and the reruns of its two circuit faults 361 s.
-Wall time of each bench run:
+The `.ci/run` named under Results took 48 min 0 s on 8 cores and 353 CPU-minutes, 2849 s of it in
+the two `signoff run` commands, which run side by side, and 10 s in the tests. In the
+whole-circuit configuration its spec rows took 2447 s and the reruns of its four faults 399 s.
+Wall time of each bench run, with every core busy:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 7 corners and band edges, 3 mismatch samples | 15.5 to 17 min |
-| sign (two core decks at a time) | 3 | 14 to 15.5 min |
-| dac (two core decks at a time) | 3 | 9 min |
-| detector | 6 | 4 to 6 min |
-| startup | 3 | 4.5 to 5 min |
+| whole | 7 corners and band edges, 3 mismatch samples | 17 to 19 min |
+| sign (two core decks at a time) | 3 | 11.5 to 12.5 min |
+| model (two core decks at a time) | 3 | 8 to 9 min |
+| dac (two core decks at a time) | 3 | 4 to 4.5 min |
+| detector | 6 | 4.5 to 5 min |
+| startup | 3 | 3 to 3.5 min |
 | comparator | 30 samples and 3 corners | 0.5 to 1 min |
-| planted DAC and start-up faults | 3 each | about 6 min together |
-| drawn core's detector bench | 6 | 545 s for the six, beside the whole runs |
+| flow | 1 | 2 min |
+| logic | 1 | under 1 s |
+| planted faults (four) | at their rows' corners | 399 s together |
+| drawn core's detector bench | 6 | 8.5 to 10 min, beside the whole runs |
 
-The run is CPU-bound: 339 CPU-minutes are 42.4 minutes on 8 cores at best, so it sits at its
-45 minute budget. The two fast whole runs start only when the first eight end, and the start-up
-runs come last. Letting all ten whole runs start at once (two slots over the cores, with four core
-decks a command bench) made it worse: the `.ci/run` of commit 26fee30 took 52 min 19 s and 388
+The run is CPU-bound. The `.ci/run` of commit bc34e91 took 45 min 13 s and 339 CPU-minutes without
+the model, logic and flow benches. Shorter command benches (commit 1fd4596) and core decks that
+store only the nodes that they probe made room for them. The model bench first took 26
+CPU-minutes a corner and now takes about 7.5 (`doc/failures.md`, 'Model bench over its CPU
+share'). Letting all ten whole runs start at once (two slots over the cores, with four core decks a
+command bench) made the run slower: the `.ci/run` of commit 26fee30 took 52 min 19 s and 388
 CPU-minutes, and its detector runs passed their 10 minute limit (`doc/failures.md`, 'Sign-off run
-over its 45 minutes'). The configuration is back to signoff's own slots; only the whole bench's
-smaller memory (it keeps the nodes that it measures) stays from that change. The `.ci/run` of commit
-d8d3a58, which has that configuration, took 45 min 20 s and 341 CPU-minutes on a clean clone
-(SIGNOFF OPEN and SIGNOFF PASS, the same figures).
+over its 45 minutes'). The configuration keeps signoff's own eight slots and two core decks a
+command bench.
 
 On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
 with whole runs of 6.5 to 11 minutes. `.ci/run` prints the time of every bench run after the
