@@ -213,7 +213,8 @@ Wall time of each bench run, with every core busy:
 
 The run is CPU-bound. The `.ci/run` of commit bc34e91 took 45 min 13 s and 339 CPU-minutes without
 the model, logic and flow benches. Shorter command benches (commit 1fd4596) and core decks that
-store only the nodes that they probe made room for them. The model bench first took 26
+store only the nodes that they probe did not make enough room for them, so the run is 3 minutes
+over its 45 minute budget (`signoff/pending`, ci_time). The model bench first took 26
 CPU-minutes a corner and now takes about 7.5 (`doc/failures.md`, 'Model bench over its CPU
 share'). Letting all ten whole runs start at once (two slots over the cores, with four core decks a
 command bench) made the run slower: the `.ci/run` of commit 26fee30 took 52 min 19 s and 388
