@@ -8,7 +8,7 @@ import core_figures  # noqa: E402
 import core_runs  # noqa: E402
 import spectrum  # noqa: E402
 
-STOP_NS = 10.0
+STOP_NS = 4.0                    # read over 2 to 4 ns: range moved 0.012 dB at most against 10 ns runs
 FIN = 11.5e9                     # the balun is specified at mid-band
 
 

@@ -9,7 +9,7 @@ import core_runs  # noqa: E402
 import search  # noqa: E402
 
 FIN = 11.5e9                     # the sign row has no band edges, so it runs at mid-band
-SEARCH_STOP_NS = 10.0
+SEARCH_STOP_NS = 4.0              # the same best codes as 10 ns runs at tt, slow and fast
 DISTANCE = 4
 CLOCKED_STOP_NS = 50.0
 

@@ -167,6 +167,57 @@ def test_detector_no_drive_fails(tmp_path):
         detector_post.figures(tmp_path, FIN)
 
 
+# DETECTOR PHASE DECK
+
+def phase_folder(folder, lo_deg):
+    """What the phase deck writes: ring inputs and drive at both codes, nothing else."""
+    detector_folder(folder, lo_deg=lo_deg)
+    for path in folder.iterdir():
+        if not path.name.startswith(("rin_", "lo_")):
+            path.unlink()
+
+
+@pytest.mark.parametrize("lo_deg", [-30.0, 15.0, 0.0])
+def test_phase_deck_known_answer_and_sign(tmp_path, lo_deg):
+    phase_folder(tmp_path, lo_deg)
+    figures = detector_post.phase(tmp_path, FIN)
+    assert figures["drive_lead_deg"] == pytest.approx(lo_deg, abs=0.05)
+    assert figures["phase_error_deg"] == pytest.approx(abs(lo_deg), abs=0.05)
+
+
+@pytest.mark.parametrize("name", ["rin_24.txt", "lo_40.txt"])
+def test_phase_deck_missing_or_garbled_file_fails(tmp_path, name):
+    phase_folder(tmp_path, 10.0)
+    (tmp_path / name).write_text(" 2.0e-08  nan \n")
+    with pytest.raises(PostError):
+        detector_post.phase(tmp_path, FIN)
+    (tmp_path / name).unlink()
+    with pytest.raises(PostError):
+        detector_post.phase(tmp_path, FIN)
+
+
+def test_phase_deck_no_drive_or_no_code_step_fails(tmp_path):
+    phase_folder(tmp_path, 10.0)
+    for code in (24, 40):
+        write_wave(tmp_path / f"lo_{code}.txt", lambda time: 0 * time)
+    with pytest.raises(PostError):
+        detector_post.phase(tmp_path, FIN)
+    phase_folder(tmp_path, 10.0)
+    (tmp_path / "rin_40.txt").write_text((tmp_path / "rin_24.txt").read_text())
+    with pytest.raises(PostError):
+        detector_post.phase(tmp_path, FIN)
+
+
+def test_phase_deck_main_prints_only_the_phase(tmp_path, capsys):
+    phase_folder(tmp_path, -20.0)
+    assert detector_post.main(["--phase", "--folder", str(tmp_path)], {"SIGNOFF_FIN": str(FIN)}) == 0
+    printed = capsys.readouterr().out
+    assert "phase_error_deg = 20.0000" in printed
+    assert "mv_per_step" not in printed
+    # the full reader needs the step response, which the phase deck does not write
+    assert detector_post.main(["--folder", str(tmp_path)], {"SIGNOFF_FIN": str(FIN)}) == 1
+
+
 # DETECTOR QUADRATURE CHECK
 
 def quadrature_folder(folder, lo_deg, across=4.7, along=2.1, step_mv=0.125):

@@ -61,6 +61,26 @@ def settling_ns(path, fin, final, volts_per_step):
     return float(window_end[outside[-1]] - time[0]) * 1e9
 
 
+def drive_lead(folder, fin):
+    """Ring input phasors at both codes, the summed drive, and the drive's lead on the residual's
+    amplitude axis in degrees."""
+    ring = {code: phasor(folder / f"rin_{code}.txt", fin) for code in (LOW_CODE, HIGH_CODE)}
+    drive = {code: phasor(folder / f"lo_{code}.txt", fin) for code in (LOW_CODE, HIGH_CODE)}
+    axis = ring[LOW_CODE] - ring[HIGH_CODE]
+    if abs(axis) == 0:
+        raise PostError("the fundamental at the ring's inputs does not move with the code")
+    lo = drive[LOW_CODE] + drive[HIGH_CODE]
+    if abs(lo) == 0:
+        raise PostError("the ring's gates carry no drive")
+    return ring, lo, wrap_degrees(math.degrees(cmath.phase(lo) - cmath.phase(axis)))
+
+
+def phase(folder, fin):
+    """Drive phase alone, from the two fixed-code runs of the phase deck."""
+    lead = drive_lead(pathlib.Path(folder), fin)[2]
+    return {"phase_error_deg": abs(lead), "drive_lead_deg": lead}
+
+
 def figures(folder, fin):
     """Detector gain, drive phase, settling and offset from one run that steps the code from
     mid-8 to mid+8.
@@ -69,19 +89,10 @@ def figures(folder, fin):
     grows as the code falls, which is the direction that the detector must read as positive.
     """
     folder = pathlib.Path(folder)
-    ring = {code: phasor(folder / f"rin_{code}.txt", fin) for code in (LOW_CODE, HIGH_CODE)}
+    ring, lo, lead = drive_lead(folder, fin)
     sense = {code: phasor(folder / f"sense_{code}.txt", fin) for code in (LOW_CODE, HIGH_CODE)}
-    drive = {code: phasor(folder / f"lo_{code}.txt", fin) for code in (LOW_CODE, HIGH_CODE)}
     output = {code: mean(folder / f"det_{code}.txt", fin) for code in (LOW_CODE, HIGH_CODE)}
     steps = HIGH_CODE - LOW_CODE
-
-    axis = ring[LOW_CODE] - ring[HIGH_CODE]
-    if abs(axis) == 0:
-        raise PostError("the fundamental at the ring's inputs does not move with the code")
-    lo = drive[LOW_CODE] + drive[HIGH_CODE]
-    if abs(lo) == 0:
-        raise PostError("the ring's gates carry no drive")
-    lead = wrap_degrees(math.degrees(cmath.phase(lo) - cmath.phase(axis)))
 
     volts_per_step = (output[LOW_CODE] - output[HIGH_CODE]) / steps
     if volts_per_step <= 0:
@@ -106,7 +117,7 @@ def figures(folder, fin):
         "settle_ns": settle,
         "feedthrough_steps": offset / volts_per_step,
         "sense_mv_per_step": abs(sense_axis) / steps * 1e3,
-        "ring_input_ratio": abs(axis) / abs(sense_axis),
+        "ring_input_ratio": abs(ring[LOW_CODE] - ring[HIGH_CODE]) / abs(sense_axis),
         "balun_amp_db": spectrum.amplitude_ratio_db(rf_p, rf_n),
         "balun_phase_deg": wrap_degrees(math.degrees(cmath.phase(rf_p) - cmath.phase(-rf_n))),
     }
@@ -151,12 +162,14 @@ def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     parser = argparse.ArgumentParser(description="Detector gain, phase and settling from the detector benches")
     parser.add_argument("--folder", default=environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--quadrature", action="store_true", help="read the quadrature check instead")
+    readers = parser.add_mutually_exclusive_group()
+    readers.add_argument("--quadrature", action="store_true", help="read the quadrature check instead")
+    readers.add_argument("--phase", action="store_true", help="read the drive phase alone (phase deck)")
     options = parser.parse_args(argv)
     try:
         if not options.folder:
             raise PostError("SIGNOFF_DIR is not set and no --folder was given")
-        reader = quadrature if options.quadrature else figures
+        reader = quadrature if options.quadrature else phase if options.phase else figures
         results = reader(options.folder, input_frequency(environ))
     except (PostError, ValueError) as error:
         print(f"detector_post: {error}", file=sys.stderr)

@@ -267,3 +267,13 @@ transistor runs at tt unless said otherwise.
 - Failed: in the clean-clone `.ci/run` of commit af121dd, model_agreement read 10.25 dB at tt (whole circuit at mid-scale 42.17 dB against the model's 52.42 dB), though the same bench gave 0.49 dB in the working tree, and the planted bus fault could catch nothing.
 - Cause: the bench wrote the SAR's path into the d_cosim card, and ngspice lower-cases the strings of a `.model` card, so `/tmp/ci.oEwg/...` became a file that does not exist. Icarus did not load, ngspice went on with the code lines undriven, and the run reported no error.
 - Fix: the compiled SAR is copied beside the deck and named by a relative, lower-case path, as signoff does for the whole bench, and every core run now fails on a co-simulation that did not load (tests in `tests/test_benches.py`). In a copy of the tree under a mixed-case path the bench gave 0.49 dB again.
+
+## README command test found gain-sweep without its logic
+- Failed: the clean-clone `.ci/run` of commit 2add557 stopped in the tests, because the make dry run of `make gain-sweep` from an empty `build/` did not build `build/logic/wacod_sar.vvp`, which the whole bench that the sweep runs co-simulates.
+- Cause: the target named the layout but not the logic among its prerequisites.
+- Fix: `gain-sweep` depends on `logic` too (commit 3d7839f).
+
+## Drawn core's detector runs timed out
+- Failed: the clean-clone `.ci/run` of commit e2ad0b9 ended with SIGNOFF FAIL for `signoff/wacod_rfcore.toml`, because its detector run at slow, 10.5 GHz had not finished after its 10 minutes. In the run of 3d7839f the same six runs had taken 8.6 to 9.8 minutes.
+- Cause: the drawn core's configuration ran the full 50 ns detector bench, the same deck that `signoff/wacod.toml` runs, and it runs beside the ten whole runs, so sixteen simulations shared eight cores for its first ten minutes.
+- Fix: its only row is the drive phase, so its detector bench is now `bench/detector_phase.sp`, two fixed-code runs of 6 ns read over 4 to 6 ns. On the extracted core it gives 3.32 and 2.73 deg at tt, 2.53 and 1.32 deg at slow and 4.14 and 3.94 deg at fast (10.5 and 12.5 GHz, `signoff sim signoff/wacod_rfcore.toml detector` on the working tree before commit), within 0.3 deg of the 50 ns deck's 3.44, 2.89, 2.29, 1.20, 4.37 and 4.22 deg in the run of 3d7839f. A run takes 80 to 90 s.
