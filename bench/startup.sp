@@ -52,7 +52,7 @@ let fte_typical = 0.0560
 
 * REFERENCE SETTLING
 * Each reference shows as the voltage across its own resistor: the beta multiplier (pair and buffer
-* replicas), the PTAT cell (DAC unit and limiter) and the flat cell (comparator tails). The slowest
+* replicas), the PTAT cell (limiter) and the flat cell (DAC unit and comparator tails). The slowest
 * one's settling is the figure.
 meas tran nr_final avg v(xcore.xbias.nr) from=11.44u to=11.49u
 let nr_error = abs(v(xcore.xbias.nr) - nr_final) - 0.05*abs(nr_final)

@@ -158,8 +158,9 @@ column from the runs named in ``doc/failures.md``.
    * - One reference for every block moved 2.3 times over the corners
      - serious
      - three references: the beta multiplier for the pair replica, a PTAT cell (delta-Vbe over
-       rppd) for the DAC unit and limiter, a flat cell (delta-Vbe over rsil) for the comparator
-       and the buffer replica, each with its own start-up
+       rppd) for the limiter, a flat cell (delta-Vbe over rsil) for the DAC unit, the comparator
+       and the buffer replica, each with its own start-up; the DAC unit moved from the PTAT to
+       the flat cell so that the search ends within 4 codes at slow
      - ``startup`` bench prints each reference and takes the slowest settling
    * - RF floor leaves no room for search error (47.8 dB at fast, 10.5 GHz)
      - serious

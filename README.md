@@ -29,7 +29,7 @@ and the tank's selectivity keep more than 51 dB below the output at the best cod
 | wacod_dac | 6 binary-weighted NMOS sinks (bit k is one device of 2^k unit fingers), steering pairs, input inverters, 5 kohm isolation |
 | wacod_detector | HBT limiter at 1.5 mA, ring gate bias from a replica switch, residual delayed by two RC sections to match the limiter, MIM coupling from the sense node (the second through a low-pass), NMOS switch ring into 2.8 pF a side |
 | wacod_rfcore | pair, DAC and detector wired as one core; drawn by `layout/wacod_rfcore.py` |
-| wacod_bias | three references with start-up: a beta multiplier for the pair replica, a PTAT delta-Vbe cell over rppd for the DAC unit and the limiter, a flat delta-Vbe cell over rsil for the comparator and the buffer replica; base resistors, coupling capacitors, common mode |
+| wacod_bias | three references with start-up: a beta multiplier for the pair replica, a PTAT delta-Vbe cell over rppd for the limiter, a flat delta-Vbe cell over rsil for the DAC unit, the comparator and the buffer replica; base resistors, coupling capacitors, common mode |
 | wacod_comparator | two auto-zeroed resistively loaded PMOS preamplifiers with output offset storage, StrongARM latch, NAND SR latch, non-overlapping phases, `valid` delayed so that `comp` leads it by at least 0.5 ns; its start-up state is inside the subcircuit |
 | wacod_buffer | series MIM tap into a 25 ohm base resistor, common-emitter npn13G2 (Nx=8), 0.17 pF output coupling |
 | wacod_core | wacod_rfcore, bias, comparator and buffer wired, with the trap MIM |

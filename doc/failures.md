@@ -261,7 +261,10 @@ transistor runs at tt unless said otherwise.
 ## Search five codes off at slow
 - Failed: the model's search at slow (ss, 1.08 V, -40 C) ends on code 46 against a best code of 51, 5 codes off against the 4 allowed (3 without the noise term). Its rejection there is 55.1 dB, so the 45 dB row at the worst final code is met. tt and fast end 4 and 3 codes off.
 - Cause: the detector gives 0.073 mV a step at slow, against 0.106 at tt, because the PTAT DAC unit is smallest when cold. The comparator offset row's 0.1 mV is then 1.37 steps, the detector's feedthrough -1.08 steps and 3 sigma of the decision noise (72 uV rms, a .noise estimate) 2.96 steps, which add to 5.4 steps.
-- Fix: none yet. The candidates are a DAC unit that does not fall when cold (it would also widen dac_range at slow, but coarsen the steps at slow, where improvement has 0.27 dB of margin), a detector with less 2 fin feedthrough, and a larger filter capacitance against its kT/C noise (which slows a settling already over its 19 ns). None has been simulated.
+- Attempt 1, the DAC's diode fed from the flat cell instead of the PTAT cell (`xmpd` from `ftg`, 10.6 uA at tt): the unit is 8.8 uA at slow against 7.3 uA, and 12.9 uA at fast against 15.1 uA (operating point of the bias cell and the DAC). The model bench at slow on the working tree of attempt 1 gives 0.175 mV a step at the sense node and 0.086 mV at the detector, with a feedthrough of -0.79 steps, and its search ends 4 codes from its best code of 48 (3 without the noise term), with 55.3 dB at the worst code. The same bench gives 4 (2) codes at tt and 3 (2) at fast. The dac bench gives 1.87 dB of range at slow and 2.56 dB at fast, and the sign bench at fast makes no wrong decision, with 3.26 steps of margin.
+- Attempt 2, the comparator's input switches at 36 um instead of 12 um: at slow the 12 um switches are 0.46 kohm, and their channel noise was most of the preamps' own noise. The comparator_noise bench at slow on the working tree of attempt 2 puts the preamps' own part at 40.5 uV against 54.3 uV, and the model bench at slow reads 62.1 uV at the decision and ends 4 codes off (3 without the noise term). The comparator bench over 30 samples at tt gives 0.110 mV of offset at 3 sigma, over the 0.1 mV row (0.099 mV before), so the switches stay at 12 um.
+- Attempt 3, the DAC's diode fed 16.3 uA from the flat cell less 5.6 uA of PTAT current through an NMOS mirror: the unit is 9.5 uA at slow and 11.9 uA at fast. The model bench at slow on the working tree of attempt 3 gives 0.091 mV a step at the detector and still ends 4 codes off (3 without the noise term), and at fast it ends 4 codes off against 3 for attempt 1. dac_range at fast is 2.36 dB.
+- Fix: attempt 1. Whole runs at slow and fast on its working tree (`signoff sim signoff/wacod.toml whole`) meet every row at both band edges: improvement 6.60 dB at slow, 10.5 GHz (6.27 dB before), rejection 50.09 dB and gain -9.30 dB at slow, 12.5 GHz (49.96 and -9.11 dB before), and a collector peak of 1.423 V at fast, 12.5 GHz (1.417 V before). The search has no code to spare at slow.
 
 ## Model's whole run lost its search logic in a clean clone
 - Failed: in the clean-clone `.ci/run` of commit af121dd, model_agreement read 10.25 dB at tt (whole circuit at mid-scale 42.17 dB against the model's 52.42 dB), though the same bench gave 0.49 dB in the working tree, and the planted bus fault could catch nothing.
