@@ -26,6 +26,7 @@ xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_co
 
 .control
 set num_threads=1
+save v(xcore.xrf.sense) v(xcore.xrf.g_p) v(xcore.xrf.g_n) v(xcore.xrf.rin_p) v(xcore.xrf.rin_n) v(xcore.det_p) v(xcore.det_n) v(rf_p) v(rf_n)
 
 * linearize steps at the 1 ps of tran: code 24 is read over 20 to 24 ns (index 20000 to 23999),
 * code 40 over 46 to 50 ns, 22 ns after the change, and the step response from 24 ns

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import cmath
+import concurrent.futures
 import dataclasses
 import math
 import os
@@ -219,11 +220,14 @@ def main():
                                                probes=("sense", "out")), ("sense", "out")))
     if corner == "tt":
         jobs.append(("whole_midscale", midscale_whole_deck("whole_midscale", header, netlist, vdd, folder), ("out",)))
-    runs = core_runs.run_many(jobs, folder)
 
     # COMPARATOR AND NOISE
+    # the comparator deck runs beside the core runs, since the step run alone sets the bench's time
     comparator = core_runs.with_corner((ROOT / "bench/comparator.sp").read_text(), header, netlist)
-    printed = core_runs.printed(core_runs.simulate(comparator, "comparator", folder), ("offset_mv", "valid_delay_ns"))
+    with concurrent.futures.ThreadPoolExecutor(1) as side:
+        comparator_run = side.submit(core_runs.simulate, comparator, "comparator", folder)
+        runs = core_runs.run_many(jobs, folder)
+        printed = core_runs.printed(comparator_run.result(), ("offset_mv", "valid_delay_ns"))
     noise_uv = core_figures.decision_noise_uv(header, netlist, folder)
 
     parameters = build_parameters(runs, printed, noise_uv)

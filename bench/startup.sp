@@ -28,11 +28,13 @@ xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_co
 
 .control
 set num_threads=1
-tran 2p 11.56u 0 10n
+save i(vcoil) v(xcore.xbias.nr) v(xcore.xbias.pte) v(xcore.xbias.fte)
+tran 2p 11.53u 0 10n
 
-* PAIR CURRENT, 50 ns WITH DRIVE
-* read from 10 ns after drive-on, when the whole circuit's mid-scale output is already settled
-meas tran pair_avg avg i(vcoil) from=11.51u to=11.56u
+* PAIR CURRENT, 20 ns WITH DRIVE
+* Read from 10 ns after drive-on, when the whole circuit's mid-scale output is already settled.
+* The drive's 60 ns took nearly all of the run's time, so the mean is taken over 230 input periods.
+meas tran pair_avg avg i(vcoil) from=11.51u to=11.53u
 let pair_ma = 1000*pair_avg
 echo "pair_ma = $&pair_ma"
 

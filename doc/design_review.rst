@@ -28,17 +28,17 @@ comparator alone. Figures are at tt unless a corner is named.
    * - Rejection at band edges and capacitor corners
      - serious
      - series LC trap at fin on the tank, capacitive tap into the buffer, output high-pass
-     - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement); 49.96 to
-       57.99 dB, the least at slow and 12.5 GHz
+     - ``whole`` at 10.5 and 12.5 GHz at every corner (rows rejection, improvement); 50.09 to
+       58.18 dB, the least at slow and 12.5 GHz
    * - 2f feedthrough through an imbalanced LO
      - serious
      - ring driven by a limiting HBT pair, gate bias from a replica switch; the detector bench
        prints the residual offset in steps beside its rows
      - ``detector`` bench, figure feedthrough_steps (-0.67 and -0.62 steps at tt, 10.5 and 12.5
-       GHz, -1.65 to -1.54 at slow), row sign (none wrong at any corner)
+       GHz, -1.28 to -1.20 at slow), row sign (none wrong at any corner)
    * - Start-up unmeasurable on a working near-class-B pair
      - serious
-     - supply ramp without drive, then -3 dBm on and the pair's mean current read over 50 ns
+     - supply ramp without drive, then -3 dBm on and the pair's mean current read over 20 ns
      - ``startup`` bench, rows startup_current and startup_time
    * - Strobe and auto-zero on one edge
      - serious
@@ -47,7 +47,7 @@ comparator alone. Figures are at tt unless a corner is named.
    * - Conversion gain at the corners
      - serious
      - wider tank (0.3 nH coil, 350 ohm across it), buffer at 6 mA with a 1:4 tap
-     - ``whole`` at both band edges, row gain (-3.82 dB at tt, 11.5 GHz; -9.11 dB worst, at
+     - ``whole`` at both band edges, row gain (-3.82 dB at tt, 11.5 GHz; -9.30 dB worst, at
        slow and 12.5 GHz)
    * - CPU time of the whole runs
      - serious
@@ -57,7 +57,7 @@ comparator alone. Figures are at tt unless a corner is named.
    * - Buffer overdriven by the tank swing
      - minor
      - capacitive tap near 1:4 from the tank
-     - ``whole``, row collector_peak (1.417 V worst, fast), figure hd3_rejection_db; the buffer's
+     - ``whole``, row collector_peak (1.423 V worst, fast), figure hd3_rejection_db; the buffer's
        remixing of 2f and 3f onto fin is in ``doc/failures.md``
    * - Comparator offset budget
      - minor
@@ -186,7 +186,7 @@ column from the runs named in ``doc/failures.md``.
      - serious
      - filter at 2.8 pF a side; the sign bench prints the detector and preamp noise in steps
        beside its margin. Not met on the extracted core: 75.1, 71.9 and 100.1 uV rms at tt,
-       slow and fast; at slow 3 sigma is 3.07 steps against a margin of 2.01 steps
+       slow and fast; at slow 3 sigma is 2.56 steps against a margin of 2.97 steps
      - ``sign`` bench (noise_uv, noise_3sigma_steps, margin_steps); pending
    * - Comparator gain target unbuildable with two resistively loaded stages
      - serious
@@ -279,7 +279,8 @@ schematic bias, comparator and buffer.
      - minor
      - none in this round. The improvement is bounded by the quadrature of the common-mode base
        current, which no bias code reaches, and the model is to carry the measured offset and
-       noise
+       noise. With the DAC unit from the flat reference improvement at slow, 10.5 GHz is
+       6.60 dB and dac_range 1.87 dB
      - rows improvement, dac_range and comparator_offset; the model's search_rejection row
        (55.1 dB at slow) and its search row, missed at slow (pending)
    * - CPU: 46 minutes for commit 67d4128, and the start-up fault adds three runs

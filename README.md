@@ -55,49 +55,52 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 3d7839f on a clean clone, on 24 December
-2026 (48 min 0 s on 8 cores). `signoff/wacod.toml` simulates the extracted netlist of `wacod_rfcore`
-(pair, DAC and detector, capacitance extraction) with the schematics of the bias, comparator and
-buffer beside it, at the corners of the specification. The table is the one that signoff wrote
-(`build/signoff/wacod/spec/table.md`). signoff's own status words say "on the schematic" for every
-mixed netlist, so they are replaced here by what was simulated. The run ended SIGNOFF OPEN for
-`signoff/wacod.toml` and SIGNOFF PASS for `signoff/wacod_rfcore.toml`, with 278 tests passed
-and the five planted faults caught. The comparator bench holds only the bias and the comparator,
-behind a fixed 560 ohm and 2.8 pF that stand for the detector, so its offset and lead rows stay
-schematic figures. The model rows come from `model/wacod_model.py` with parameters from short runs
-of the extracted core at each corner. Rows that are missed are in `signoff/pending` with their
-reasons. `doc/datasheet.md` gives the same figures by parameter, with the curves.
+Every figure below comes from the `.ci/run` of commit 8e4839d on a clean clone, on 24 December
+2026 (47 min 25 s on 8 cores), except the start-up current row. `signoff/wacod.toml` simulates the
+extracted netlist of `wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the
+schematics of the bias, comparator and buffer beside it, at the corners of the specification. The
+table is the one that signoff wrote (`build/signoff/wacod/spec/table.md`). signoff's own status
+words say "on the schematic" for every mixed netlist, so they are replaced here by what was
+simulated. The run ended SIGNOFF PASS for both `signoff/wacod.toml` and `signoff/wacod_rfcore.toml`,
+with 285 tests passed and the five planted faults caught. The start-up bench has since read the
+pair current over 20 ns of drive instead of 50 ns, to shorten the run, and its row shows
+`signoff sim signoff/wacod.toml startup` at the three corners on the working tree of the next
+commit (1.4404, 1.5620 and 1.5113 mA at tt, slow and fast, against 1.4420, 1.5632 and 1.5136 mA
+over 50 ns). The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
+and 2.8 pF that stand for the detector, so its offset and lead rows stay schematic figures. The
+model rows come from `model/wacod_model.py` with parameters from short runs of the extracted core
+at each corner. `doc/datasheet.md` gives the same figures by parameter, with the curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.476 | dB | tt fin=11500000000.0 | 58.476 | 58.476 | met, extracted core |
-| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.43 | dB | tt fin=11500000000.0 sample 3 | 58.43 | 59.478 | met, extracted core |
-| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.964 | dB | slow fin=12500000000.0 | 49.964 | 57.993 | met, extracted core |
-| Rejection gained by calibration over the mid-scale code | at least 6 | 6.2655 | dB | slow fin=10500000000.0 | 6.2655 | 12.63 | met, extracted core |
-| Conversion gain at -3 dBm input | at least -10 | -9.1072 | dB | slow fin=12500000000.0 | -9.1072 | -4.2767 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.475 | dB | tt fin=11500000000.0 | 58.475 | 58.475 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.175 | dB | tt fin=11500000000.0 sample 3 | 58.175 | 59.45 | met, extracted core |
+| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 50.092 | dB | slow fin=12500000000.0 | 50.092 | 58.179 | met, extracted core |
+| Rejection gained by calibration over the mid-scale code | at least 6 | 6.596 | dB | slow fin=10500000000.0 | 6.596 | 12.547 | met, extracted core |
+| Conversion gain at -3 dBm input | at least -10 | -9.2963 | dB | slow fin=12500000000.0 | -9.2963 | -4.2979 | met, extracted core |
 | Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.098849 | mV | tt, 3sigma of 30 samples | -0.084049 | 0.098849 | met on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| Distance of the search's final code from the best code, model | at most 4 | 5 | LSB | slow | 3 | 5 | missed, model with parameters from the extracted core |
+| Distance of the search's final code from the best code, model | at most 4 | 4 | LSB | tt | 3 | 4 | met, model with parameters from the extracted core |
 | Calibration clocks until the search ends, model | at most 8 | 7 |  | tt | 7 | 7 | met, model with parameters from the extracted core |
 | Supply current at typical | at most 12 | 10.482 | mA | tt fin=11500000000.0 | 10.482 | 10.482 | met, extracted core |
-| Model against transistors, mid-scale rejection | at most 3 | 0.4947 | dB | tt | 0.4947 | 0.4947 | met, model with parameters from the extracted core |
-| Peak voltage at the pair's collectors | at most 1.5 | 1.4171 | V | fast fin=12500000000.0 | 1.1289 | 1.4171 | met, extracted core |
-| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.5628 | dB | slow | 1.5628 | 2.9842 | met, extracted core |
-| Detector drive against the residual's amplitude axis | at most 10 | 4.3709 | deg | fast fin=10500000000.0 | 1.2003 | 4.3709 | met, extracted core |
-| Detector output per DAC step at typical | at least 0.1 | 0.1024 | mV | tt fin=12500000000.0 | 0.1024 | 0.1105 | met, extracted core |
-| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.431 | mA | fast | 1.431 | 1.6276 | met, extracted core |
+| Model against transistors, mid-scale rejection | at most 3 | 0.4946 | dB | tt | 0.4946 | 0.4946 | met, model with parameters from the extracted core |
+| Peak voltage at the pair's collectors | at most 1.5 | 1.4227 | V | fast fin=12500000000.0 | 1.1271 | 1.4227 | met, extracted core |
+| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.8748 | dB | slow | 1.8748 | 2.5605 | met, extracted core |
+| Detector drive against the residual's amplitude axis | at most 10 | 4.4337 | deg | fast fin=10500000000.0 | 1.1493 | 4.4337 | met, extracted core |
+| Detector output per DAC step at typical | at least 0.1 | 0.1023 | mV | tt fin=12500000000.0 | 0.1023 | 0.1105 | met, extracted core |
+| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4404 | mA | tt | 1.4404 | 1.5620 | met, extracted core (20 ns window, see below) |
 | Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
 | Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.2001 | ns | tt | 0.2001 | 0.2001 | met, routed by OpenROAD |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.1796 | ns | tt | 0.1796 | 0.1796 | met, routed by OpenROAD |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met, routed by OpenROAD |
-| Rejection after calibration, stretch | at least 52 | 49.964 | dB | slow fin=12500000000.0 | 49.964 | 57.993 | missed, extracted core (stretch) |
-| Rejection held across a 60 C step without recalibration, model | at least 45 | 57.727 | dB | fast | 57.727 | 58.032 | met, model with parameters from the extracted core (stretch) |
-| Rejection at the mid-scale code | no limit | 45.006 | dB | tt fin=10500000000.0 | 38.683 | 51.727 | measured, extracted core (stretch) |
-| Third-harmonic rejection after calibration | no limit | 36.105 | dB | tt fin=10500000000.0 | 32.806 | 38.592 | measured, extracted core (stretch) |
+| Rejection after calibration, stretch | at least 52 | 50.092 | dB | slow fin=12500000000.0 | 50.092 | 58.179 | missed, extracted core (stretch) |
+| Rejection held across a 60 C step without recalibration, model | at least 45 | 57.636 | dB | fast | 57.636 | 58.019 | met, model with parameters from the extracted core (stretch) |
+| Rejection at the mid-scale code | no limit | 45.007 | dB | tt fin=10500000000.0 | 38.578 | 51.583 | measured, extracted core (stretch) |
+| Third-harmonic rejection after calibration | no limit | 36.105 | dB | tt fin=10500000000.0 | 32.825 | 38.538 | measured, extracted core (stretch) |
 | Lead of comp over valid at the comparator, worse decision direction | at least 0.5 | 0.69585 | ns | fast | 0.69585 | 1.3935 | met on the schematic (bias and comparator alone) |
-| Rejection at the search's worst final code over offset signs and noise, model | at least 45 | 55.078 | dB | slow | 55.078 | 57.842 | met, model with parameters from the extracted core |
+| Rejection at the search's worst final code over offset signs and noise, model | at least 45 | 55.328 | dB | slow | 55.328 | 57.843 | met, model with parameters from the extracted core |
 
 The whole bench releases reset at 2 ns, before its first clock edge, so the edge at 5 ns only
 auto-zeroes the comparator on mid-scale, the edges at 25 to 125 ns decide bits 5 to 0, and the run
@@ -105,25 +108,29 @@ still ends at 140 ns with the mid-scale window (10 to 14 ns) on code 32 througho
 11.5 GHz the search ends at code 45 after 7 clocks (one auto-zero and six decisions) with 58.5 dB of
 rejection, from 52.2 dB at mid-scale, and 10.48 mA from the supply. `comp` leads `valid` by 0.70 ns
 at fast, 0.91 ns at tt and 1.39 ns at slow. The start-up bench finds every reference within 5 % of
-its final value by the end of the supply ramp at every corner. Improvement is at least 6.27 dB, at slow, 10.5 GHz, where
+its final value by the end of the supply ramp at every corner. Improvement is at least 6.60 dB, at slow, 10.5 GHz, where
 the margin stays thin: with the balun's +2 deg the floor at the best code there is the quadrature of
 the base current that the drive's common-mode part makes, which no bias code removes
 (`doc/failures.md`). The sign bench of the same run found the best code from the output phasors at
-44 (tt), 52 (slow) and 41 (fast), and printed the detector and preamp noise (a .noise estimate,
-since ngspice devices are silent in transient) as 75.1, 71.9 and 100.1 uV rms, which is 2.15, 3.07
-and 2.21 steps at 3 sigma against a margin of 2.96, 2.01 and 2.85 steps four codes from the best
-one. The detector bench gives 0.102 to 0.111 mV a step at tt, 0.071 to 0.076 at slow and 0.131 to
-0.143 at fast, with a feedthrough offset of -0.62 to -0.67, -1.54 to -1.65 and -0.22 to -0.26 steps,
-and reads the balun at the core's pins as 0.98 to 1.00 dB and 2.36 to 2.50 deg.
+44 (tt), 48 (slow) and 43 (fast), and printed the detector and preamp noise (a .noise estimate,
+since ngspice devices are silent in transient) as 75.1, 71.9 and 100.1 uV rms, which is 2.13, 2.56
+and 2.48 steps at 3 sigma against a margin of 2.96, 2.97 and 3.26 steps four codes from the best
+one. The detector bench gives 0.102 to 0.111 mV a step at tt, 0.083 to 0.090 at slow and 0.116 to
+0.126 at fast, with a feedthrough offset of -0.62 to -0.67, -1.20 to -1.28 and -0.27 to -0.31 steps,
+and reads the balun at the core's pins as 0.98 to 1.00 dB and 2.36 to 2.50 deg. The DAC unit comes
+from the flat reference, so the residual per step at the sense node is 0.176 to 0.177, 0.226 to
+0.229 and 0.273 to 0.278 mV at slow, tt and fast.
 
 The model bench takes the sense node's fundamental at mid-scale and with each bit flipped, one
 device's fundamental (from the balun's phase error reversed), the detector's gain, lead and
 feedthrough (from a step from code 32 to 48), the comparator's systematic offset and the .noise
 estimate of the decision noise, and runs the search clock by clock as `rtl/wacod_sar.sv` does. Its
-nominal search ends on code 45 at tt, 49 at slow and 42 at fast. Over both offset signs and 3 sigma
-of noise it ends at most 4, 5 and 3 codes from its best code (46, 51 and 42), and 2, 3 and 1 codes
-without the noise, so the search row is missed at slow, where the detector gives only 0.073 mV a
-step. The rejection at that worst code is still 55.1 dB. At tt the model's mid-scale rejection is
+nominal search ends on code 45 at tt, 47 at slow and 43 at fast. Over both offset signs and 3 sigma
+of noise it ends at most 4, 4 and 3 codes from its best code (46, 48 and 44), and 2, 3 and 2 codes
+without the noise, so the search row is met with no code to spare at slow, where the detector gives
+0.086 mV a step. The rejection at the worst final code is at least 55.3 dB. With the former PTAT
+DAC unit the search ended 5 codes off at slow (`doc/failures.md`, 'Search five codes off at
+slow'). At tt the model's mid-scale rejection is
 52.42 dB against 51.93 dB for the whole circuit held at mid-scale. The logic bench found no failure
 over the 64 null codes, the reset test no unknown output, and the SAR routed by the PDK's stock
 OpenROAD flow has 0.200 ns of setup and 0.180 ns of hold slack over the slow and fast corners with
@@ -149,10 +156,11 @@ with dummies, and the detector with its four ring switches and its limiter pair 
 kit's PCells. The DAC's isolation resistors sit beside the pair as mirror images, so that b1 and b2
 carry short, equal wiring, and the limiter's bases share one track span. `signoff run
 signoff/wacod_rfcore.toml` checks the drawing with the kit's DRC deck, LVS and a capacitance
-extraction, and runs the detector bench on the extracted netlist. In the `.ci/run` named under
-Results it ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted DRC fault caught, and
-detector_phase on the extracted core of 1.20 to 4.37 deg over the three corners and both band
-edges (worst at fast, 10.5 GHz), now at reltol 1e-3 as in `signoff/wacod.toml`. The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
+extraction, and runs the detector's phase deck (`bench/detector_phase.sp`) on the extracted
+netlist. In the `.ci/run` named under Results it ended SIGNOFF PASS: zero DRC errors, an LVS match,
+the planted DRC fault caught, and detector_phase on the extracted core of 1.25 to 4.20 deg over the
+three corners and both band edges (worst at fast, 10.5 GHz). The 50 ns detector bench of
+`signoff/wacod.toml` reads 1.15 to 4.43 deg on the same extraction. The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
 ring switches and lower-ohm delay sections brought it above 0.1 mV (`doc/failures.md`), and it is
 0.102 to 0.111 mV in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
 with resistance and finds 0.604 ohm in series with the 16.2 ohm sense resistor (3.7 %); it was not
@@ -192,35 +200,41 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
-The `.ci/run` named under Results took 48 min 0 s on 8 cores and 353 CPU-minutes, 2849 s of it in
-the two `signoff run` commands, which run side by side, and 10 s in the tests. In the
-whole-circuit configuration its spec rows took 2447 s and the reruns of its four faults 399 s.
-Wall time of each bench run, with every core busy:
+The `.ci/run` named under Results took 47 min 25 s on 8 cores and 333 CPU-minutes, 2815 s of it in
+the two `signoff run` commands, which run side by side, and 9 s in the tests. In the whole-circuit
+configuration its spec rows took 2373 s and the reruns of its four faults 440 s. Wall time of each
+bench run, with every core busy:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 7 corners and band edges, 3 mismatch samples | 17 to 19 min |
-| sign (two core decks at a time) | 3 | 11.5 to 12.5 min |
-| model (two core decks at a time) | 3 | 8 to 9 min |
-| dac (two core decks at a time) | 3 | 4 to 4.5 min |
-| detector | 6 | 4.5 to 5 min |
-| startup | 3 | 3 to 3.5 min |
+| whole | 7 corners and band edges, 3 mismatch samples | 15.5 to 18 min |
+| sign (two core decks at a time) | 3 | 11.5 min |
+| model (two core decks at a time) | 3 | 10 to 10.5 min |
+| dac (two core decks at a time) | 3 | 1.5 to 2 min |
+| detector | 6 | 5 to 6.5 min |
+| startup (50 ns of drive) | 3 | 3.5 to 4 min |
 | comparator | 30 samples and 3 corners | 0.5 to 1 min |
 | flow | 1 | 2 min |
 | logic | 1 | under 1 s |
-| planted faults (four) | at their rows' corners | 399 s together |
-| drawn core's detector bench | 6 | 8.5 to 10 min, beside the whole runs |
+| planted faults (four) | at their rows' corners | 440 s together |
+| drawn core's phase deck | 6 | 2.5 min, beside the whole runs |
 
-The run is CPU-bound. The `.ci/run` of commit bc34e91 took 45 min 13 s and 339 CPU-minutes without
-the model, logic and flow benches. Shorter command benches (commit 1fd4596) and core decks that
-store only the nodes that they probe did not make enough room for them, so the run is 3 minutes
-over its 45 minute budget (`signoff/pending`, ci_time). The model bench first took 26
-CPU-minutes a corner and now takes about 7.5 (`doc/failures.md`, 'Model bench over its CPU
-share'). Letting all ten whole runs start at once (two slots over the cores, with four core decks a
-command bench) made the run slower: the `.ci/run` of commit 26fee30 took 52 min 19 s and 388
-CPU-minutes, and its detector runs passed their 10 minute limit (`doc/failures.md`, 'Sign-off run
-over its 45 minutes'). The configuration keeps signoff's own eight slots and two core decks a
-command bench.
+The run is CPU-bound, and a whole run takes 12.9 CPU-minutes alone (770 s at tt and at fast,
+12.5 GHz) against 15.5 to 18 minutes with every core busy. The run of 8e4839d was 2 min 25 s over
+its 45 minute budget, although the drawn core's detector bench had become the phase deck and the
+dac and sign benches' fixed-code runs had been cut to 4 ns. The next commit cuts the two tails
+that its timeline showed. The start-up runs came last in the spec rows, and the planted start-up
+fault reruns its three corners two at a time, so the start-up bench now reads the pair current
+over 20 ns of drive (105 s a run alone instead of 213 s) and saves only the nodes that it
+measures. The model bench, whose planted fault ends the fault reruns, runs its comparator deck
+beside its core runs. The detector bench also saves only its probes. Whether the run is then
+within 45 minutes is recorded in `signoff/pending` (ci_time) from the `.ci/run` of that commit.
+The model bench first took 26 CPU-minutes a corner and now takes about 7.5 (`doc/failures.md`,
+'Model bench over its CPU share'). Letting all ten whole runs start at once (two slots over the
+cores, with four core decks a command bench) made the run slower: the `.ci/run` of commit 26fee30
+took 52 min 19 s and 388 CPU-minutes, and its detector runs passed their 10 minute limit
+(`doc/failures.md`, 'Sign-off run over its 45 minutes'). The configuration keeps signoff's own
+eight slots and two core decks a command bench.
 
 On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
 with whole runs of 6.5 to 11 minutes. `.ci/run` prints the time of every bench run after the
@@ -284,3 +298,8 @@ runs. Longer runs are make targets outside CI, with their results in `doc/`:
 - The detector's filter has no series resistor: the ring's switches set its resistance, so that
   the comparator's input capacitance still lets it settle between decisions.
 - The limiter runs at 1.5 mA instead of 0.6 mA to carry the ring's gates past threshold.
+- The start-up bench reads the pair's mean current over 20 ns of drive (230 input periods) rather
+  than 50 ns, because the drive's part of the run took nearly all of its time.
+- The drawn core's configuration reads the detector phase from its own phase deck, two fixed-code
+  runs of 6 ns read over 4 to 6 ns, rather than from the 50 ns detector bench, which
+  `signoff/wacod.toml` still runs at every corner and band edge on the same extraction.

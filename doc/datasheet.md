@@ -56,7 +56,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) 
 
 ## Electrical characteristics
 
-Every figure in this table comes from the clean-clone .ci/run of commit 3d7839f (24 December 2026). Minimum and maximum are taken over the three
+Every figure in this table comes from the clean-clone .ci/run of commit 8e4839d (24 December 2026), except the pair current after the supply ramp, which is read over 20 ns of drive since then (`signoff sim signoff/wacod.toml startup` on the working tree of the next commit). Minimum and maximum are taken over the three
 corners, and over both band edges (10.5 and 12.5 GHz) where the row has them. Typical is tt.
 Transistor figures marked "extracted" simulate the drawn and extracted RF core (pair, DAC and
 detector) with the schematics of the bias, comparator and buffer beside it. "Schematic" figures
@@ -65,41 +65,42 @@ from block runs on the extracted core at the same corner.
 
 | Parameter | Min | Typ | Max | Unit | Source | Limit |
 |---|---|---|---|---|---|---|
-| Fundamental rejection after calibration, band edges | 49.96 (slow, 12.5 GHz) | 54.12 to 55.62 | 57.99 | dB | extracted | at least 45 |
+| Fundamental rejection after calibration, band edges | 50.09 (slow, 12.5 GHz) | 54.12 to 55.62 | 58.18 | dB | extracted | at least 45 |
 | Fundamental rejection after calibration, 11.5 GHz | | 58.48 | | dB | extracted | at least 45 |
-| Same, three mismatch samples at tt | 58.43 | | 59.48 | dB | extracted | at least 45 |
-| Fundamental rejection at the mid-scale code | 38.68 (slow, 12.5 GHz) | 43.13 to 45.01 | 51.73 | dB | extracted | none |
-| Improvement by calibration | 6.27 (slow, 10.5 GHz) | 10.62 to 11.00 | 12.63 | dB | extracted | at least 6 |
-| Third-harmonic rejection after calibration | 32.81 (fast, 10.5 GHz) | 36.11 to 36.94 | 38.59 | dB | extracted | none |
-| Conversion gain at -3 dBm | -9.11 (slow, 12.5 GHz) | -7.04 to -5.49 | -4.28 | dB | extracted | at least -10 |
+| Same, three mismatch samples at tt | 58.18 | | 59.45 | dB | extracted | at least 45 |
+| Fundamental rejection at the mid-scale code | 38.58 (slow, 12.5 GHz) | 43.13 to 45.01 | 51.58 | dB | extracted | none |
+| Improvement by calibration | 6.60 (slow, 10.5 GHz) | 10.61 to 11.00 | 12.55 | dB | extracted | at least 6 |
+| Third-harmonic rejection after calibration | 32.83 (fast, 10.5 GHz) | 36.11 to 36.94 | 38.54 | dB | extracted | none |
+| Conversion gain at -3 dBm | -9.30 (slow, 12.5 GHz) | -7.04 to -5.49 | -4.30 | dB | extracted | at least -10 |
 | Supply current | | 10.48 | | mA | extracted | at most 12 |
-| Collector peak voltage | 1.129 | 1.266 to 1.300 | 1.417 (fast, 12.5 GHz) | V | extracted | at most 1.5 |
-| Imbalance that the end codes null, smaller side | 1.563 (slow) | 2.234 | 2.984 | dB | extracted | at least 1.5 |
-| Detector drive against the residual's axis | 1.20 | 2.89 to 3.44 | 4.37 (fast, 10.5 GHz) | deg | extracted | at most 10 |
-| Detector output per DAC step | | 0.1024 to 0.1105 | | mV | extracted | at least 0.1 |
+| Collector peak voltage | 1.127 | 1.266 to 1.300 | 1.423 (fast, 12.5 GHz) | V | extracted | at most 1.5 |
+| Imbalance that the end codes null, smaller side | 1.875 (slow) | 2.236 | 2.561 | dB | extracted | at least 1.5 |
+| Detector drive against the residual's axis | 1.15 | 2.89 to 3.44 | 4.43 (fast, 10.5 GHz) | deg | extracted | at most 10 |
+| Detector output per DAC step | | 0.1023 to 0.1105 | | mV | extracted | at least 0.1 |
 | Wrong decisions four steps either side of the best code | 0 | 0 | 0 | | extracted | 0 |
-| Pair current after a 10 us supply ramp | 1.431 (fast) | 1.442 | 1.628 | mA | extracted | at least 0.5 |
+| Pair current after a 10 us supply ramp | 1.440 (tt) | 1.440 | 1.562 | mA | extracted | at least 0.5 |
 | Reference settling after the supply ramp | 0 | 0 | 0 | ns | extracted | at most 1000 |
 | Comparator offset after auto-zero, mean and 3 sigma, 30 samples | -0.084 | | 0.099 | mV | schematic | within 0.1 |
 | Lead of comp over valid | 0.696 (fast) | 0.911 | 1.394 | ns | schematic | at least 0.5 |
-| Search's final code from the best code | 3 | 4 | 5 (slow) | codes | model | at most 4, missed at slow |
+| Search's final code from the best code | 3 | 4 | 4 (tt, slow) | codes | model | at most 4 |
 | Calibration clocks | 7 | 7 | 7 | | model | at most 8 |
-| Rejection at the worst final code | 55.08 (slow) | 57.84 | 57.84 | dB | model | at least 45 |
+| Rejection at the worst final code | 55.33 (slow) | 57.84 | 57.84 | dB | model | at least 45 |
 | Mid-scale rejection, model against transistors | | 0.49 | | dB | model and extracted | at most 3 |
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | Icarus | 0 |
 | Setup and hold slack of the routed SAR, 5 % derate | | 0.200, 0.180 | | ns | OpenROAD, slow and fast | at least 0 |
 | Routing and DRC violations of the routed SAR | | 0 | | | OpenROAD | 0 |
 
-The search row is missed at slow. There the detector gives 0.073 mV a step, and the comparator
-offset bound, the detector's 2 fin feedthrough and 3 sigma of the decision noise (a .noise
-estimate, 72 uV rms) add to 5.4 steps. The code that it reaches still leaves 55.1 dB of rejection.
+The search row is met with no code to spare at slow, where the detector gives 0.086 mV a step and
+the comparator offset bound, the detector's 2 fin feedthrough and 3 sigma of the decision noise (a
+.noise estimate, 72 uV rms) leave the worst final code 4.0 steps from the best one. The DAC unit
+comes from the flat reference; with the former PTAT unit the search ended 5 codes off there.
 
 ### Stretch rows
 
 | Row | Min | Typ | Max | Unit | Source | Aim |
 |---|---|---|---|---|---|---|
-| Rejection after calibration | 49.96 (slow, 12.5 GHz) | 54.12 to 55.62 | 57.99 | dB | extracted | 52, missed at slow 12.5 GHz and fast 10.5 GHz |
-| Rejection held across a 60 C step without recalibration | 57.73 (fast) | 58.03 | 58.03 | dB | model | 45, met |
+| Rejection after calibration | 50.09 (slow, 12.5 GHz) | 54.12 to 55.62 | 58.18 | dB | extracted | 52, missed at slow 12.5 GHz and fast 10.5 GHz |
+| Rejection held across a 60 C step without recalibration | 57.64 (fast) | 58.02 | 58.02 | dB | model | 45, met |
 
 For the temperature step the model calibrates at the corner's temperature and then holds the code
 while the parameters are taken 60 C away (-33 C from tt, 20 C from slow, 45 C from fast).
@@ -107,7 +108,7 @@ while the parameters are taken 60 C away (-33 C from tt, 20 C from slow, 45 C fr
 ## Curves
 
 The curves are drawn by `tools/datasheet_plots.py` (`make datasheet-plots`) from the sign-off
-report of the clean-clone .ci/run of commit 3d7839f (24 December 2026), except the curve against input power, which comes from `make gain-sweep`.
+report of the clean-clone .ci/run of commit 3d7839f (24 December 2026), before the DAC unit moved to the flat reference, except the curve against input power, which comes from `make gain-sweep`. They have not been redrawn from the run of 8e4839d, whose figures at tt are within 0.01 dB of these and whose corners are in the table above.
 The input frequencies are those of the sign-off rows (10.5, 11.5 and 12.5 GHz), so each curve has
 three points a corner. A finer frequency sweep has not been run.
 
@@ -126,7 +127,7 @@ three points a corner. A finer frequency sweep has not been run.
 `make gain-sweep` runs the core with its harness at tt, 11.5 GHz, on code 45 (the whole circuit's
 final code there), for 10 ns at each input power, and reads the last 2 ns. These are short core
 runs on the extracted core, not whole-circuit runs, so their -3 dBm gain differs slightly from the
-whole bench's. It was run on commit af121dd.
+whole bench's. It was run on commit af121dd, with the former PTAT DAC unit, which carried about the same current at tt.
 
 | Input power (dBm) | -9 | -6 | -3 | 0 | 3 |
 |---|---|---|---|---|---|
@@ -141,6 +142,6 @@ the gain falls by close to 1 dB for every dB below -3 dBm.
 ## Drawn core
 
 The RF core (pair with its sense resistor, DAC array and detector) is drawn from the PDK's
-PCells by `layout/wacod_rfcore.py`. In the clean-clone .ci/run of commit 3d7839f (24 December 2026) it had zero DRC errors and an LVS match.
+PCells by `layout/wacod_rfcore.py`. In the clean-clone .ci/run of commit 8e4839d (24 December 2026) it had zero DRC errors and an LVS match.
 
 ![RF core layout](wacod_rfcore.png)
