@@ -227,8 +227,11 @@ that its timeline showed. The start-up runs came last in the spec rows, and the 
 fault reruns its three corners two at a time, so the start-up bench now reads the pair current
 over 20 ns of drive (105 s a run alone instead of 213 s) and saves only the nodes that it
 measures. The model bench, whose planted fault ends the fault reruns, runs its comparator deck
-beside its core runs. The detector bench also saves only its probes. Whether the run is then
-within 45 minutes is recorded in `signoff/pending` (ci_time) from the `.ci/run` of that commit.
+beside its core runs. The detector bench also saves only its probes. The clean-clone `.ci/run` of
+that commit, d69a224, took 43 min 54 s on 8 cores and 325 CPU-minutes (spec rows 2338 s, fault
+reruns 262 s, 2602 s in the two `signoff run` commands), within the 45 minute budget. It ended
+SIGNOFF PASS for both configurations, and its figures equal those of 8e4839d except the start-up
+currents, which it read as 1.4404, 1.5620 and 1.5113 mA, as in the table.
 The model bench first took 26 CPU-minutes a corner and now takes about 7.5 (`doc/failures.md`,
 'Model bench over its CPU share'). Letting all ten whole runs start at once (two slots over the
 cores, with four core decks a command bench) made the run slower: the `.ci/run` of commit 26fee30
