@@ -250,6 +250,7 @@ transistor runs at tt unless said otherwise.
 - Cause: the run is CPU-bound (339 CPU-minutes is 42.4 minutes on 8 cores at best). signoff dispatched eight runs at a time in row order, so the two fast whole runs started only when the first eight ended (16.5 minutes later) and the start-up runs came last, alone for about four minutes, before the faults' reruns. Each whole run also kept every vector of the extracted core, 1.6 GB a run.
 - Attempt: the whole bench saves only the nodes that it measures (75 MB a run, 2 % less CPU in a run at tt), and the whole-circuit configuration ran with two slots more than the cores, so that all ten whole runs started at once, with the command benches running four core decks at a time. The clean-clone `.ci/run` of commit 26fee30 then took 52 min 19 s and 388 CPU-minutes and failed: with 16 to 18 simulations on 8 cores every run slowed, the whole runs took 22 to 25 minutes, and all six detector runs of `signoff/wacod_rfcore.toml` and four of `signoff/wacod.toml` passed their 10 minute limit, so detector_phase and detector_gain gave no value.
 - Fix: signoff's own eight slots and two core decks at a time again, as in the run of bc34e91; the whole bench keeps saving only its measured nodes. The CPU total is not cut, so the sign-off stays near its 45 minutes.
+- Fix, later: the `.ci/run` of commit 8e4839d still took 47 min 25 s with the drawn core's phase deck and 4 ns dac and sign runs. Its timeline showed the start-up runs last among the spec rows and the planted start-up fault rerunning its corners two at a time. The start-up bench now reads 20 ns of drive and saves only its probes (105 s a run alone, from 213 s), and the model bench runs its comparator deck beside its core runs. The `.ci/run` of commit d69a224 took 43 min 54 s and 325 CPU-minutes.
 - Failed on the way: with only the measured nodes saved, the whole bench's `meas ... when v(done)={vdd/2}` found nothing, because `vdd` in a control expression is the node's vector, which was no longer saved. The bench stopped on the failed measure, as it should, and `v(vdd)` is now saved with the rest.
 
 ## Model bench over its CPU share
