@@ -232,7 +232,7 @@ that commit, d69a224, took 43 min 54 s on 8 cores and 325 CPU-minutes (spec rows
 reruns 262 s, 2602 s in the two `signoff run` commands), within the 45 minute budget. It ended
 SIGNOFF PASS for both configurations, and its figures equal those of 8e4839d except the start-up
 currents, which it read as 1.4404, 1.5620 and 1.5113 mA, as in the table.
-The model bench first took 26 CPU-minutes a corner and now takes about 7.5 (`doc/failures.md`,
+The model bench first took 26 CPU-minutes a corner and now takes about 9 (527 CPU-seconds at tt in a run alone on the working tree of d69a224; `doc/failures.md`,
 'Model bench over its CPU share'). Letting all ten whole runs start at once (two slots over the
 cores, with four core decks a command bench) made the run slower: the `.ci/run` of commit 26fee30
 took 52 min 19 s and 388 CPU-minutes, and its detector runs passed their 10 minute limit
