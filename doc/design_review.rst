@@ -293,3 +293,8 @@ schematic bias, comparator and buffer.
      - none
      - the whole bench now prints the lowest and highest code seen in that window
      - ``whole`` (midscale_code_min, midscale_code_max)
+   * - No document bounded the release of rst_n after power-up, and the start-up figures did not
+       name their ramp
+     - minor
+     - rst_n held low for 1 us after vdd is in range with the drive on; the 10 us ramp named
+     - datasheet pin table and start-up row, README, ``doc/reset_runs.md``

@@ -49,7 +49,7 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 | tank, trap, bc | inout | tank coil to vdd, trap coil to vss, buffer load coil to vdd |
 | out | out | AC-coupled 2 fin into 50 ohms |
 | clk | in | 50 MHz calibration clock |
-| rst_n | in | low holds the mid-scale code 100000 and resets the search; the first `valid` after the release only auto-zeroes the comparator on that code, and bits 5 to 0 are decided at the second to seventh |
+| rst_n | in | low holds the mid-scale code 100000 and resets the search; the first `valid` after the release only auto-zeroes the comparator on that code, and bits 5 to 0 are decided at the second to seventh. It must stay low until vdd has been within its range for at least 1 us with the drive on, because a release while the bias settles can end the search far from the best code |
 | done | out | high when the search has ended |
 | c5 to c0 | out | trim code, for test |
 
@@ -108,7 +108,7 @@ still ends at 140 ns with the mid-scale window (10 to 14 ns) on code 32 througho
 11.5 GHz the search ends at code 45 after 7 clocks (one auto-zero and six decisions) with 58.5 dB of
 rejection, from 52.2 dB at mid-scale, and 10.48 mA from the supply. `comp` leads `valid` by 0.70 ns
 at fast, 0.91 ns at tt and 1.39 ns at slow. The start-up bench finds every reference within 5 % of
-its final value by the end of the supply ramp at every corner. Improvement is at least 6.60 dB, at slow, 10.5 GHz, where
+its final value by the end of a 10 us supply ramp at every corner. Improvement is at least 6.60 dB, at slow, 10.5 GHz, where
 the margin stays thin: with the balun's +2 deg the floor at the best code there is the quadrature of
 the base current that the drive's common-mode part makes, which no bias code removes
 (`doc/failures.md`). The sign bench of the same run found the best code from the output phasors at

@@ -36,7 +36,7 @@ model them as lumped parts (balun 1 dB and 2 deg of imbalance, coils with a Q of
 | bc | inout | buffer load coil to vdd |
 | out | output | 2 fin, AC-coupled, into 50 ohms |
 | clk | input | 50 MHz calibration clock |
-| rst_n | input | low holds mid-scale (100000) and resets the search |
+| rst_n | input | low holds mid-scale (100000) and resets the search; must stay low until vdd has been within its range for at least 1 us with the drive on, because a release while the bias settles can end the search far from the best code |
 | done | output | high once the search has ended |
 | c5 to c0 | output | trim code, for test |
 
@@ -79,7 +79,7 @@ from block runs on the extracted core at the same corner.
 | Detector output per DAC step | | 0.1023 to 0.1105 | | mV | extracted | at least 0.1 |
 | Wrong decisions four steps either side of the best code | 0 | 0 | 0 | | extracted | 0 |
 | Pair current after a 10 us supply ramp | 1.440 (tt) | 1.440 | 1.562 | mA | extracted | at least 0.5 |
-| Reference settling after the supply ramp | 0 | 0 | 0 | ns | extracted | at most 1000 |
+| Reference settling after a 10 us supply ramp | 0 | 0 | 0 | ns | extracted | at most 1000 |
 | Comparator offset after auto-zero, mean and 3 sigma, 30 samples | -0.084 | | 0.099 | mV | schematic | within 0.1 |
 | Lead of comp over valid | 0.696 (fast) | 0.911 | 1.394 | ns | schematic | at least 0.5 |
 | Search's final code from the best code | 3 | 4 | 4 (tt, slow) | codes | model | at most 4 |

@@ -4,7 +4,7 @@ The SAR takes the release of `rst_n` at a `valid` edge. The first `valid` after 
 auto-zeroes the comparator's preamps on the mid-scale code, bits 5 to 0 are decided at the second
 to seventh `valid`, and `done` rises with the seventh. A decision is therefore never made on the
 preamps' start-up state, and the detector always gets one whole clock period on mid-scale before
-bit 5, however long the reset was and whenever it ended.
+bit 5, however long the reset was and whenever it ended, once the bias has settled.
 
 We checked this on the whole circuit at tt, 11.5 GHz, with `make reset-runs` (two runs at a time
 by default, about 16 minutes a run) on the SAR, whole bench and make target of commit a36840e.
