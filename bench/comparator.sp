@@ -45,8 +45,11 @@ save v(comp) v(valid) v(clk) v(vdd) i(vdd) v(xdut.xpre.s1) v(xdut.xpre.s2) v(xdu
 + v(xdut.xpre.a2p) v(xdut.xpre.a2n) v(xdut.x2p) v(xdut.x2n) v(xdut.lp) v(xdut.ln)
 
 * Vectors made before the first analysis live in the const plot and survive every reset.
-let lo = -0.256m
-let hi = 0.256m
+let lo = -4.096m
+let hi = 4.096m
+let lowest = lo
+let highest = hi
+let beyond = 0
 let mid = 0
 let step = 0
 let last = 0
@@ -61,12 +64,13 @@ let lead = vector(2) * 0
 let found = vector(2) * 0
 
 * BINARY SEARCH
-* Each trial starts from the same state and makes two decisions. The first ends the start-up
-* state, the preamps auto-zero after it, and comp is read 5 ns after the second (clk edge at
-* 25 ns), which leaves room for the delay of valid at slow. A trial within a few uV of the
-* threshold can leave the latch undecided. comp then holds the last decision, which is right
-* to the resolution of the search, so a few such trials are allowed.
-while step < 8
+* +-4.096 mV in 11 trials, to 4 uV. Each trial starts from the same state and makes two
+* decisions. The first ends the start-up state, the preamps auto-zero after it, and comp is
+* read 5 ns after the second (clk edge at 25 ns), which leaves room for the delay of valid at
+* slow. A trial within a few uV of the threshold can leave the latch undecided. comp then holds
+* the last decision, which is right to the resolution of the search, so a few such trials are
+* allowed.
+while step < 11
   let mid = (lo + hi) / 2
   alterparam vid = $&mid
   reset
@@ -86,6 +90,8 @@ let offset = (lo + hi) / 2
 if undecided > 3
   echo "Error: $&undecided trials ended without a decision"
 end
+* An offset at either end of the search is not measured: it prints no figure, so the sample fails.
+let beyond = (lo eq lowest) or (hi eq highest)
 
 * 0.1 MV EITHER SIDE OF ZERO
 * Both decisions must be right. The same two trials give the gain of each stage, the
@@ -162,7 +168,11 @@ let headroom1_mv = 1e3 * (tail1 - drain1)
 let headroom2_mv = 1e3 * (tail2 - drain2)
 let valid_delay_ns = 1e9 * (valid_edge - clk_edge)
 let supply_ua = -1e6 * supply
-echo "offset_mv = $&offset_mv"
+if beyond
+  echo "Error: the offset lies beyond the search's +-4.096 mV"
+else
+  echo "offset_mv = $&offset_mv"
+end
 echo "wrong_decisions = $&wrong"
 echo "undecided_trials = $&undecided"
 echo "gain_stage1 = $&gain_stage1"

@@ -281,3 +281,8 @@ transistor runs at tt unless said otherwise.
 - Failed: the clean-clone `.ci/run` of commit e2ad0b9 ended with SIGNOFF FAIL for `signoff/wacod_rfcore.toml`, because its detector run at slow, 10.5 GHz had not finished after its 10 minutes. In the run of 3d7839f the same six runs had taken 8.6 to 9.8 minutes.
 - Cause: the drawn core's configuration ran the full 50 ns detector bench, the same deck that `signoff/wacod.toml` runs, and it runs beside the ten whole runs, so sixteen simulations shared eight cores for its first ten minutes.
 - Fix: its only row is the drive phase, so its detector bench is now `bench/detector_phase.sp`, two fixed-code runs of 6 ns read over 4 to 6 ns. On the extracted core it gives 3.32 and 2.73 deg at tt, 2.53 and 1.32 deg at slow and 4.14 and 3.94 deg at fast (10.5 and 12.5 GHz, `signoff sim signoff/wacod_rfcore.toml detector` on the working tree before commit), within 0.3 deg of the 50 ns deck's 3.44, 2.89, 2.29, 1.20, 4.37 and 4.22 deg in the run of 3d7839f. A run takes 80 to 90 s.
+
+## Comparator offset at fast many times its row
+- Failed: under the sign-off's 30 mismatch seeds at fast (ff, 1.32 V, 105 C), the comparator bench with its search widened to +-4.096 mV gave offsets of -2.76 to +2.93 mV, two samples beyond the search, and 22 of 30 samples decided +-0.1 mV at the detector output wrongly (`signoff sim signoff/wacod.toml comparator --corner fast --samples 30` on commit ff19926 with the widened bench). The former search spanned +-0.256 mV and clipped such offsets to its ends, and the row ran its samples at tt only.
+- Cause 1, the reference: the pbias current that sets both tails ran 10.5 to 14.4 uA over the samples at fast (6.5 % sigma). With the flat cell's own devices matched it spread 1.3 %, so the spread is the kit's 10 % sigma of emitter area for every npn13G2 instance, which moves the delta-Vbe of one Nx=1 against one Nx=8. The stage-1 load drop followed, and the headroom of the stage-1 pair ran from 60 to 265 mV (145 mV nominal). Under 150 mV the pair runs in triode: the total gain ran from 0.53 to 46.
+- Cause 2, the latch: with only the latch's devices mismatched, its offset referred to its own input is about 1.7 mV sigma at tt but about 6 mV at fast, where its PMOS input pair, clamped at 0.375 of the supply, starts its decision far above threshold and integrates for a short time.
