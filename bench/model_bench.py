@@ -19,8 +19,8 @@ import core_figures  # noqa: E402
 import core_runs  # noqa: E402
 import spectrum  # noqa: E402
 import wacod_model as model  # noqa: E402
+from whole_post import PostError, input_frequency  # noqa: E402
 
-FIN = 11.5e9                     # the search rows have no band edges, so they run at mid-band
 FLIP_STOP_NS = 4.0               # the core's RF settles within 3 ns; each code is read over 3 to 4 ns
 FLIP_READ_NS = 1.0
 WHOLE_STOP_NS = 10.0             # the whole circuit in reset, read over 8 to 10 ns: at 4 to 6 ns it read 1.5 dB low
@@ -48,14 +48,14 @@ def window(waves, probe, start_ns, stop_ns):
     return time, value, max(start_ns * 1e-9, time[0]), min(stop_ns * 1e-9, time[-1])
 
 
-def phasors(waves, probe, start_ns, stop_ns, orders=(1,), fin=FIN):
+def phasors(waves, probe, start_ns, stop_ns, orders=(1,), *, fin):
     time, value, start, stop = window(waves, probe, start_ns, stop_ns)
     return spectrum.harmonics(time, value, fin, list(orders), t_start=start, t_stop=stop, min_periods=MIN_PERIODS)
 
 
-def mean(waves, probe, start_ns, stop_ns, fin=FIN):
+def mean(waves, probe, start_ns, stop_ns, *, fin):
     """Mean over whole input periods, so that no ripple is left in it."""
-    return float(phasors(waves, probe, start_ns, stop_ns, (0,), fin)[0].real)
+    return float(phasors(waves, probe, start_ns, stop_ns, (0,), fin=fin)[0].real)
 
 
 # PARAMETERS FROM THE BLOCK RUNS
@@ -119,10 +119,10 @@ def output_fit(points):
     return complex(gain), complex(constant)
 
 
-def settling_left(waves, change_ns, decision_ns, before, after, fin=FIN):
+def settling_left(waves, change_ns, decision_ns, before, after, *, fin):
     """Part of the code change still at the detector output when the next decision is made."""
     width_ns = MIN_PERIODS / (fin * 1e-9)
-    seen = mean(waves, "det", decision_ns - width_ns, decision_ns, fin)
+    seen = mean(waves, "det", decision_ns - width_ns, decision_ns, fin=fin)
     if before == after:
         raise core_runs.RunError("the code change did not move the detector output")
     return (seen - after) / (before - after)
@@ -148,17 +148,17 @@ def header_at(header_text, temperature):
 
 # RUNS
 
-def core_jobs(header, netlist, vdd, prefix=""):
+def core_jobs(header, netlist, vdd, fin, prefix=""):
     flips = [model.MIDSCALE ^ (1 << bit) for bit in range(model.BITS) if model.MIDSCALE ^ (1 << bit) != STEP_CODE]
     jobs = []
     for code in flips:
         name = f"{prefix}code_{code}"
-        jobs.append((name, core_runs.core_deck(name, code, FIN, vdd, header, netlist, FLIP_STOP_NS,
+        jobs.append((name, core_runs.core_deck(name, code, fin, vdd, header, netlist, FLIP_STOP_NS,
                                                probes=("sense", "out")), ("sense", "out")))
     return jobs
 
 
-def midscale_whole_deck(name, header, netlist, vdd, folder):
+def midscale_whole_deck(name, header, netlist, vdd, fin, folder):
     """wacod_top held in reset, clock running, for the mid-scale comparison."""
     # ngspice lower-cases the strings of a .model card, so the compiled SAR is copied beside the deck
     # under a lower-case name and named relative to it
@@ -177,7 +177,7 @@ def midscale_whole_deck(name, header, netlist, vdd, folder):
 .include {ROOT}/circuit/wacod_core.sp
 .include {top_file}
 .include {ROOT}/bench/harness.sp
-.param fin={FIN}
+.param fin={fin}
 vdd vdd 0 {vdd}
 * the clock rises at 5 ns and stays high over the read window, as in the whole bench's mid-scale window
 vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
@@ -201,6 +201,7 @@ def main():
     if not math.isfinite(temperature):
         raise core_runs.RunError("SIGNOFF_TEMP is not set")
     vdd = float(env["SIGNOFF_VDD"])
+    fin = input_frequency(os.environ)
     header, netlist, folder = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"]
     stepped = other_temperature(temperature)
     step_header = pathlib.Path(folder) / "header_step.spice"
@@ -208,18 +209,18 @@ def main():
 
     # CORE RUNS
     # the step run holds code 32, then 48; every other bit has a short run of its own
-    jobs = [("step", core_runs.core_deck("step", model.MIDSCALE, FIN, vdd, header, netlist, STEP_STOP_NS,
+    jobs = [("step", core_runs.core_deck("step", model.MIDSCALE, fin, vdd, header, netlist, STEP_STOP_NS,
                                          probes=STEP_PROBES, start_ns=0.0,
                                          change=(STEP_AT_NS, STEP_CODE)), STEP_PROBES)]
-    jobs += core_jobs(header, netlist, vdd)
-    jobs.append(("reversed", core_runs.core_deck("reversed", model.MIDSCALE, FIN, vdd, header, netlist, FLIP_STOP_NS,
+    jobs += core_jobs(header, netlist, vdd, fin)
+    jobs.append(("reversed", core_runs.core_deck("reversed", model.MIDSCALE, fin, vdd, header, netlist, FLIP_STOP_NS,
                                                  phase_deg=-BALUN_PHASE_DEG, probes=("sense",)), ("sense",)))
     for code in (model.MIDSCALE, STEP_CODE):
         name = f"stepped_{code}"
-        jobs.append((name, core_runs.core_deck(name, code, FIN, vdd, str(step_header), netlist, FLIP_STOP_NS,
+        jobs.append((name, core_runs.core_deck(name, code, fin, vdd, str(step_header), netlist, FLIP_STOP_NS,
                                                probes=("sense", "out")), ("sense", "out")))
     if corner == "tt":
-        jobs.append(("whole_midscale", midscale_whole_deck("whole_midscale", header, netlist, vdd, folder), ("out",)))
+        jobs.append(("whole_midscale", midscale_whole_deck("whole_midscale", header, netlist, vdd, fin, folder), ("out",)))
 
     # COMPARATOR AND NOISE
     # the comparator deck runs beside the core runs, since the step run alone sets the bench's time
@@ -230,11 +231,11 @@ def main():
         printed = core_runs.printed(comparator_run.result(), ("offset_mv", "valid_delay_ns"))
     noise_uv = core_figures.decision_noise_uv(header, netlist, folder)
 
-    parameters = build_parameters(runs, printed, noise_uv)
-    stepped_parameters = stepped_model(parameters, runs)
+    parameters = build_parameters(runs, printed, noise_uv, fin)
+    stepped_parameters = stepped_model(parameters, runs, fin)
     figures = evaluate(parameters, stepped_parameters)
     if corner == "tt":
-        whole = phasors(runs["whole_midscale"], "out", WHOLE_STOP_NS - READ_NS, WHOLE_STOP_NS, (1, 2))
+        whole = phasors(runs["whole_midscale"], "out", WHOLE_STOP_NS - READ_NS, WHOLE_STOP_NS, (1, 2), fin=fin)
         figures["whole_midscale_rejection_db"] = spectrum.amplitude_ratio_db(whole[1], whole[0])
         figures["agreement_db"] = abs(figures["midscale_rejection_db"] - figures["whole_midscale_rejection_db"])
     figures["stepped_temperature_c"] = stepped
@@ -243,61 +244,61 @@ def main():
     return 0
 
 
-def build_parameters(runs, comparator, noise_uv):
+def build_parameters(runs, comparator, noise_uv, fin):
     early = (FLIP_STOP_NS - FLIP_READ_NS, FLIP_STOP_NS)
     before = (STEP_AT_NS - READ_NS, STEP_AT_NS)
     after = (STEP_STOP_NS - READ_NS, STEP_STOP_NS)
     step = runs["step"]
 
-    midscale = phasors(step, "sense", *early)[0]
+    midscale = phasors(step, "sense", *early, fin=fin)[0]
     flips = {}
     for bit in range(model.BITS):
         code = model.MIDSCALE ^ (1 << bit)
         if code == STEP_CODE:
             # both read late in the step run, so the bit's step is free of the warm-up drift
-            flips[bit] = midscale + phasors(step, "sense", *after)[0] - phasors(step, "sense", *before)[0]
+            flips[bit] = midscale + phasors(step, "sense", *after, fin=fin)[0] - phasors(step, "sense", *before, fin=fin)[0]
         else:
-            flips[bit] = phasors(runs[f"code_{code}"], "sense", *early)[0]
+            flips[bit] = phasors(runs[f"code_{code}"], "sense", *early, fin=fin)[0]
     steps = bit_steps(midscale, flips)
     axis = sum(steps) / abs(sum(steps))
 
     # DETECTOR
-    residual = {model.MIDSCALE: phasors(step, "sense", *before)[0], STEP_CODE: phasors(step, "sense", *after)[0]}
-    ring = {model.MIDSCALE: phasors(step, "ring", *before)[0], STEP_CODE: phasors(step, "ring", *after)[0]}
-    drive = {model.MIDSCALE: phasors(step, "lo", *before)[0], STEP_CODE: phasors(step, "lo", *after)[0]}
-    output = {model.MIDSCALE: mean(step, "det", STEP_AT_NS - READ_NS, STEP_AT_NS),
-              STEP_CODE: mean(step, "det", STEP_STOP_NS - READ_NS, STEP_STOP_NS)}
+    residual = {model.MIDSCALE: phasors(step, "sense", *before, fin=fin)[0], STEP_CODE: phasors(step, "sense", *after, fin=fin)[0]}
+    ring = {model.MIDSCALE: phasors(step, "ring", *before, fin=fin)[0], STEP_CODE: phasors(step, "ring", *after, fin=fin)[0]}
+    drive = {model.MIDSCALE: phasors(step, "lo", *before, fin=fin)[0], STEP_CODE: phasors(step, "lo", *after, fin=fin)[0]}
+    output = {model.MIDSCALE: mean(step, "det", STEP_AT_NS - READ_NS, STEP_AT_NS, fin=fin),
+              STEP_CODE: mean(step, "det", STEP_STOP_NS - READ_NS, STEP_STOP_NS, fin=fin)}
     gain, lead, constant = detector_fit(residual, ring, drive, output, axis)
     decision_ns = STEP_AT_NS + PERIOD_NS - comparator["valid_delay_ns"]
-    left = settling_left(step, STEP_AT_NS, decision_ns, output[model.MIDSCALE], output[STEP_CODE])
+    left = settling_left(step, STEP_AT_NS, decision_ns, output[model.MIDSCALE], output[STEP_CODE], fin=fin)
 
     # OUTPUT PATH
-    points = [(phasors(step, "sense", *early)[0], phasors(step, "out", *early)[0]),
-              (residual[model.MIDSCALE], phasors(step, "out", *before)[0]),
-              (residual[STEP_CODE], phasors(step, "out", *after)[0])]
-    seconds = [abs(phasors(step, "out", *window_, orders=(2,))[0]) for window_ in (early, before, after)]
+    points = [(phasors(step, "sense", *early, fin=fin)[0], phasors(step, "out", *early, fin=fin)[0]),
+              (residual[model.MIDSCALE], phasors(step, "out", *before, fin=fin)[0]),
+              (residual[STEP_CODE], phasors(step, "out", *after, fin=fin)[0])]
+    seconds = [abs(phasors(step, "out", *window_, orders=(2,), fin=fin)[0]) for window_ in (early, before, after)]
     for bit in range(model.BITS):
         code = model.MIDSCALE ^ (1 << bit)
         if code != STEP_CODE:
-            out = phasors(runs[f"code_{code}"], "out", *early, orders=(1, 2))
-            points.append((phasors(runs[f"code_{code}"], "sense", *early)[0], out[0]))
+            out = phasors(runs[f"code_{code}"], "out", *early, orders=(1, 2), fin=fin)
+            points.append((phasors(runs[f"code_{code}"], "sense", *early, fin=fin)[0], out[0]))
             seconds.append(abs(out[1]))
     output_gain, output_constant = output_fit(points)
 
     return model.Parameters(
         midscale=complex(midscale), steps=tuple(complex(step_) for step_ in steps),
-        device_fundamental=device_fundamental(midscale, phasors(runs["reversed"], "sense", *early)[0]),
+        device_fundamental=device_fundamental(midscale, phasors(runs["reversed"], "sense", *early, fin=fin)[0]),
         detector_gain=gain, drive_lead=lead, detector_constant=constant, settling_left=left,
         comparator_offset=1e-3 * comparator["offset_mv"], noise_rms=1e-6 * noise_uv,
         output_gain=output_gain, output_constant=output_constant, output_second=float(np.mean(seconds)))
 
 
-def stepped_model(parameters, runs):
+def stepped_model(parameters, runs, fin):
     """The same parameters 60 C away: mid-scale residual and output path from their own runs, and
     every bit's step scaled as bit 4's moved."""
     early = (FLIP_STOP_NS - FLIP_READ_NS, FLIP_STOP_NS)
-    sense = {code: phasors(runs[f"stepped_{code}"], "sense", *early)[0] for code in (model.MIDSCALE, STEP_CODE)}
-    out = {code: phasors(runs[f"stepped_{code}"], "out", *early, orders=(1, 2)) for code in (model.MIDSCALE, STEP_CODE)}
+    sense = {code: phasors(runs[f"stepped_{code}"], "sense", *early, fin=fin)[0] for code in (model.MIDSCALE, STEP_CODE)}
+    out = {code: phasors(runs[f"stepped_{code}"], "out", *early, orders=(1, 2), fin=fin) for code in (model.MIDSCALE, STEP_CODE)}
     scale = (sense[STEP_CODE] - sense[model.MIDSCALE]) / parameters.steps[4]
     gain, constant = output_fit([(sense[code], out[code][0]) for code in sense])
     return dataclasses.replace(parameters, midscale=complex(sense[model.MIDSCALE]),
@@ -342,4 +343,4 @@ def evaluate(parameters, stepped):
 
 
 if __name__ == "__main__":
-    core_runs.bench_exit(main, "model_bench")
+    core_runs.bench_exit(main, "model_bench", (PostError,))

@@ -1,6 +1,8 @@
 import cmath
 import dataclasses
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -219,10 +221,23 @@ def test_header_temperature():
 
 
 def test_window_must_cover_the_read():
+    fin = 10.5e9
     time = np.linspace(0, 10e-9, 10001)
-    waves = {"sense": (time, np.sin(2 * np.pi * model_bench.FIN * time))}
-    assert abs(model_bench.phasors(waves, "sense", 8.0, 10.0)[0]) == pytest.approx(1.0, rel=1e-3)
+    waves = {"sense": (time, np.sin(2 * np.pi * fin * time))}
+    assert abs(model_bench.phasors(waves, "sense", 8.0, 10.0, fin=fin)[0]) == pytest.approx(1.0, rel=1e-3)
+    # read at another frequency the same tone is no longer whole
+    assert abs(model_bench.phasors(waves, "sense", 8.0, 10.0, fin=12.5e9)[0]) < 0.2
     with pytest.raises(core_runs.RunError):
-        model_bench.phasors(waves, "sense", 8.0, 12.0)
+        model_bench.phasors(waves, "sense", 8.0, 12.0, fin=fin)
     with pytest.raises(core_runs.RunError):
-        model_bench.phasors(waves, "out", 8.0, 10.0)
+        model_bench.phasors(waves, "out", 8.0, 10.0, fin=fin)
+
+
+def test_bench_without_input_frequency_fails(tmp_path):
+    environ = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environ.update(SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "header.sp"),
+                   SIGNOFF_NETLIST=str(tmp_path / "netlist.sp"), SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27")
+    done = subprocess.run([sys.executable, str(ROOT / "bench" / "model_bench.py")], env=environ,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "SIGNOFF_FIN" in done.stderr
