@@ -45,13 +45,12 @@ save v(comp) v(valid) v(clk) v(vdd) i(vdd) v(xdut.xpre.s1) v(xdut.xpre.s2) v(xdu
 + v(xdut.xpre.a2p) v(xdut.xpre.a2n) v(xdut.x2p) v(xdut.x2n) v(xdut.lp) v(xdut.ln)
 
 * Vectors made before the first analysis live in the const plot and survive every reset.
-let lo = -4.096m
-let hi = 4.096m
-let lowest = lo
-let highest = hi
+let lowest = -4.096m
+let highest = 4.096m
+let lo = lowest
+let hi = highest
 let beyond = 0
 let mid = 0
-let step = 0
 let last = 0
 let offset = 0
 let undecided = 0
@@ -59,46 +58,19 @@ let wrong = 0
 let trial = 0
 let probe = 0
 let decision = 0
+let high = vector(2) * 0
 let swing = vector(8)
 let lead = vector(2) * 0
 let found = vector(2) * 0
-
-* BINARY SEARCH
-* +-4.096 mV in 11 trials, to 4 uV. Each trial starts from the same state and makes two
-* decisions. The first ends the start-up state, the preamps auto-zero after it, and comp is
-* read 5 ns after the second (clk edge at 25 ns), which leaves room for the delay of valid at
-* slow. A trial within a few uV of the threshold can leave the latch undecided. comp then holds
-* the last decision, which is right to the resolution of the search, so a few such trials are
-* allowed.
-while step < 11
-  let mid = (lo + hi) / 2
-  alterparam vid = $&mid
-  reset
-  tran 20p 30n
-  let last = length(v(comp)) - 1
-  if v(valid)[last] < 0.6
-    let undecided = undecided + 1
-  end
-  if v(comp)[last] > 0.6
-    let hi = mid
-  else
-    let lo = mid
-  end
-  let step = step + 1
-end
-let offset = (lo + hi) / 2
-if undecided > 3
-  echo "Error: $&undecided trials ended without a decision"
-end
-* An offset at either end of the search is not measured: it prints no figure, so the sample fails.
-let beyond = (lo eq lowest) or (hi eq highest)
+let timing = vector(7) * 0
 
 * 0.1 MV EITHER SIDE OF ZERO
 * Both decisions must be right. The same two trials give the gain of each stage, the
 * dividers into stage 2 and the latch, the headroom of both pairs, the valid delay and the
 * supply current. The first decision of a trial reads the start-up state alike in both, so
-* comp moves one way only at the second. A third decision, on the opposite input, moves it
-* back and gives the lead of comp over valid in the other direction.
+* comp moves one way only at the second, read 5 ns after its clk edge at 25 ns, which leaves
+* room for the delay of valid at slow. A third decision, on the opposite input, moves it back
+* and gives the lead of comp over valid in the other direction.
 while trial < 2
   let probe = 0.1m * (2 * trial - 1)
   let opposite = -probe
@@ -112,6 +84,7 @@ while trial < 2
     let wrong = wrong + 1
   end
   let decision = comp_read gt 0.6
+  let high[trial] = decision
   if decision ne (probe gt 0)
     let wrong = wrong + 1
   end
@@ -150,6 +123,8 @@ while trial < 2
   end
   let trial = trial + 1
 end
+
+* timing and bias of the last trial, kept before the search's runs replace its plot
 meas tran clk_edge when v(clk)=0.6 rise=2
 meas tran valid_edge when v(valid)=0.6 rise=2
 meas tran supply avg i(vdd) from=5n to=25n
@@ -157,6 +132,52 @@ meas tran tail1 find v(xdut.xpre.s1) at=24.9n
 meas tran drain1 find v(xdut.xpre.a1p) at=24.9n
 meas tran tail2 find v(xdut.xpre.s2) at=24.9n
 meas tran drain2 find v(xdut.xpre.a2p) at=24.9n
+let timing[0] = clk_edge
+let timing[1] = valid_edge
+let timing[2] = supply
+let timing[3] = tail1
+let timing[4] = drain1
+let timing[5] = tail2
+let timing[6] = drain2
+
+* BINARY SEARCH
+* The two decisions above bracket the offset: +-0.1 mV when both are right, otherwise the side
+* out to 4.096 mV that they point to (the whole range if they contradict each other). The
+* search halves the bracket to under 4 uV. A trial within a few uV of the threshold can leave
+* the latch undecided. comp then holds the last decision, which is right to the resolution of
+* the search, so a few such trials are allowed.
+if high[1] and (high[0] eq 0)
+  let lo = -0.1m
+  let hi = 0.1m
+end
+if (high[1] eq 0) and (high[0] eq 0)
+  let lo = 0.1m
+end
+if high[1] and high[0]
+  let hi = -0.1m
+end
+alterparam vid_next = 0
+while hi - lo > 4u
+  let mid = (lo + hi) / 2
+  alterparam vid = $&mid
+  reset
+  tran 20p 30n
+  let last = length(v(comp)) - 1
+  if v(valid)[last] < 0.6
+    let undecided = undecided + 1
+  end
+  if v(comp)[last] > 0.6
+    let hi = mid
+  else
+    let lo = mid
+  end
+end
+let offset = (lo + hi) / 2
+if undecided > 3
+  echo "Error: $&undecided trials ended without a decision"
+end
+* An offset at either end of the search is not measured: it prints no figure, so the sample fails.
+let beyond = (lo eq lowest) or (hi eq highest)
 
 let offset_mv = 1e3 * offset
 let gain_stage1 = (swing[4] - swing[0]) / 0.2m
@@ -164,10 +185,10 @@ let divider1 = (swing[5] - swing[1]) / (swing[4] - swing[0])
 let gain_stage2 = (swing[6] - swing[2]) / (swing[5] - swing[1])
 let divider2 = (swing[7] - swing[3]) / (swing[6] - swing[2])
 let gain_total = (swing[7] - swing[3]) / 0.2m
-let headroom1_mv = 1e3 * (tail1 - drain1)
-let headroom2_mv = 1e3 * (tail2 - drain2)
-let valid_delay_ns = 1e9 * (valid_edge - clk_edge)
-let supply_ua = -1e6 * supply
+let headroom1_mv = 1e3 * (timing[3] - timing[4])
+let headroom2_mv = 1e3 * (timing[5] - timing[6])
+let valid_delay_ns = 1e9 * (timing[1] - timing[0])
+let supply_ua = -1e6 * timing[2]
 if beyond
   echo "Error: the offset lies beyond the search's +-4.096 mV"
 else
