@@ -298,3 +298,8 @@ schematic bias, comparator and buffer.
      - minor
      - rst_n held low for 1 us after vdd is in range with the drive on; the 10 us ramp named
      - datasheet pin table and start-up row, README, ``doc/reset_runs.md``
+   * - Calibration gained 5.9 dB at tt, 11.5 GHz and 5.5 dB at ff, 1.32 V, -40 C: the buffer
+       mixes 2 fin with 3 fin onto fin above the floor
+     - minor
+     - 5 ohm emitter degeneration and an 11 um tap MIM
+     - ``improvement_centre`` (floor bench), ``make crossings``

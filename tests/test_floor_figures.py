@@ -104,3 +104,25 @@ def test_bench_without_input_frequency_fails(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode != 0
     assert "SIGNOFF_FIN" in done.stderr
+
+
+def test_known_midscale_rejection():
+    time = grid()
+    residual = OFFSET + STEP * 32
+    run = {"out": (time, tone(time, residual, 1) + tone(time, SECOND * np.exp(0.4j), 2))}
+    midscale = core_figures.midscale_rejection_db(run, FIN)
+    assert midscale == pytest.approx(20 * math.log10(SECOND / abs(residual)), abs=0.02)
+    # 8.3 steps of in-phase residual over the 0.3 step and quadrature left at the best code
+    floor = core_figures.floor_figures(waves(), FIN)["floor_db"]
+    improvement = floor - midscale
+    assert improvement == pytest.approx(20 * math.log10(abs(-8.3 * 20e-6 + 1j * QUADRATURE)
+                                                        / abs(-0.3 * 20e-6 + 1j * QUADRATURE)), abs=0.03)
+    assert 2.5 < improvement < 3.5
+
+
+def test_midscale_run_without_output_fails():
+    time = grid()
+    with pytest.raises(ValueError, match="out"):
+        core_figures.midscale_rejection_db({"tank": (time, tone(time, 0.09, 2))}, FIN)
+    with pytest.raises(ValueError):
+        core_figures.midscale_rejection_db({"out": (time[:100], tone(time[:100], 1e-4, 1))}, FIN)

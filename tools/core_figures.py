@@ -56,6 +56,15 @@ def floor_figures(waves, fin, pin_dbm=PIN_DBM):
     }
 
 
+def midscale_rejection_db(waves, fin):
+    """Rejection at the output of a run held at the mid-scale code."""
+    if "out" not in waves:
+        raise ValueError("the mid-scale run has no out waveform")
+    time, value = waves["out"]
+    first, second = spectrum.harmonics(time, value, fin, [1, 2], min_periods=8)
+    return spectrum.amplitude_ratio_db(second, first)
+
+
 # CLOCKED DECISIONS
 
 def decisions(time, comp, vdd):

@@ -58,8 +58,11 @@ def code_sources(code, vdd, change=None):
 
 
 def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_deg=2.0,
-              clocked=False, probes=("out", "sense", "det", "lo"), start_ns=None, change=None):
-    """A plain deck of wacod_core with the bench's balun, coils and load at a fixed code."""
+              clocked=False, probes=("out", "sense", "det", "lo"), start_ns=None, change=None,
+              reltol=None, method=None, step_ps=1.0):
+    """A plain deck of wacod_core with the bench's balun, coils and load at a fixed code.
+
+    reltol and method, when given, override the corner header's: a later .option wins."""
     if clocked:
         clock = f"vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)"
     else:
@@ -70,9 +73,12 @@ def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_
     # keep only the probed node voltages: storing every node of the extracted core costs time
     kept = sorted({node for probe in probes for node in re.findall(r"v\([^)]*\)", PROBES[probe])})
     start = stop_ns - WINDOW_NS if start_ns is None else start_ns
+    overrides = [f"reltol={reltol:g}"] if reltol is not None else []
+    overrides += [f"method={method}"] if method is not None else []
+    tolerance = f".option {' '.join(overrides)}\n" if overrides else ""
     return f"""{name}
 .include {header}
-.include {netlist}
+{tolerance}.include {netlist}
 .include {ROOT}/circuit/wacod_core.sp
 .include {ROOT}/bench/harness.sp
 .param fin={fin} balun_amp_db={amp_db} balun_phase_deg={phase_deg}
@@ -84,7 +90,7 @@ xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_co
 .control
 set num_threads=1
 save {" ".join(kept)}
-tran 1p {stop_ns}n {start}n
+tran {step_ps:g}p {stop_ns}n {start}n
 {chr(10).join(saves)}
 .endc
 .end

@@ -286,3 +286,12 @@ transistor runs at tt unless said otherwise.
 - Failed: under the sign-off's 30 mismatch seeds at fast (ff, 1.32 V, 105 C), the comparator bench with its search widened to +-4.096 mV gave offsets of -2.76 to +2.93 mV, two samples beyond the search, and 22 of 30 samples decided +-0.1 mV at the detector output wrongly (`signoff sim signoff/wacod.toml comparator --corner fast --samples 30` on commit ff19926 with the widened bench). The former search spanned +-0.256 mV and clipped such offsets to its ends, and the row ran its samples at tt only.
 - Cause 1, the reference: the pbias current that sets both tails ran 10.5 to 14.4 uA over the samples at fast (6.5 % sigma). With the flat cell's own devices matched it spread 1.3 %, so the spread is the kit's 10 % sigma of emitter area for every npn13G2 instance, which moves the delta-Vbe of one Nx=1 against one Nx=8. The stage-1 load drop followed, and the headroom of the stage-1 pair ran from 60 to 265 mV (145 mV nominal). Under 150 mV the pair runs in triode: the total gain ran from 0.53 to 46.
 - Cause 2, the latch: with only the latch's devices mismatched, its offset referred to its own input is about 1.7 mV sigma at tt but about 6 mV at fast, where its PMOS input pair, clamped at 0.375 of the supply, starts its decision far above threshold and integrates for a short time.
+
+## Calibration gained under 6 dB at mid-band
+- Failed: at tt, 11.5 GHz the best code (44) left the output's fundamental 58.50 dB under 2 fin against 52.62 dB at mid-scale, 5.88 dB of improvement, and at ff, 1.32 V, -40 C (bcs passives), 12.5 GHz it gave 5.50 dB (fixed-code core runs on the extracted core at reltol 1e-4). The floor bench at its new tolerance (trap, 0.5 ps, reltol 1e-4) on the working tree after commit f85807a read 5.92 dB at tt, 11.5 GHz (`signoff sim signoff/wacod.toml floor --corner tt --at fin=11.5e9`). At reltol 1e-3 the floor moved by up to 0.8 dB with the step and method, and the improvement row was judged at the band edges only, so the miss had not shown.
+- Cause: the output's fundamental at the best code was not the pair's quadrature residual alone. Short core runs at tt, 11.5 GHz on codes 24 to 60 fit the fundamental at bc as G times the tank's plus a constant, 210 uV against 170 uV from the tank at code 44, so from mid-scale to code 44 the tank's fundamental fell 12 dB and bc's only 6 dB. The constant is made in the buffer, where the 2 fin and 3 fin at its base mix down onto fin: the buffer alone, driven at its tap with 90.6 mV of 2 fin, put 88 uV of fin on the output for 0.9 mV of 3 fin at the tank and none without it. The trap takes the tank's fin down most near mid-band, so there this product set the floor.
+- Attempt 1, a 40 ohm base resistor (25 ohm before): the tap's high-pass corner moved down and gain rose 1.8 dB at tt, 11.5 GHz, but the improvement fell from 6.17 to 5.48 dB (fixed-code runs at reltol 1e-4, codes 24, 32, 36, 48 and 60), since the base carries more 2 fin and 3 fin.
+- Attempt 2, 40 and 60 ohm base resistors with 5 and 6 ohm emitter resistors: 6.0 to 6.25 dB at tt, 11.5 GHz with 1.0 to 2.1 dB more gain.
+- Attempt 3, emitter degeneration alone with the tap MIM enlarged: the buffer's own feedback takes down the 3 fin at its base-emitter junction. 5 ohm with an 11.6 um tap gave 7.70 dB and a gain of -4.76 dB at tt, 11.5 GHz; 6 ohm gave 8.37 dB and -5.22 dB (fixed-code runs, gear, 1 ps, reltol 1e-4).
+- Attempt 4, 5 ohm with a 13 um tap: the floor bench gave 8.31 dB at tt, 11.5 GHz, but `make crossings` on its working tree put the collector peak at ff, 1.32 V, -40 C, 10.5 GHz at 1.548 V against 1.468 V before, since the larger tap pulls the tank's tuning down towards 21 GHz. With the 10.3 um tap of before the peak there was 1.452 V, but the improvement was 6.72 dB at tt, 11.5 GHz and 6.09 dB at ff, 1.32 V, -40 C, 12.5 GHz, with a peak of 1.497 V.
+- Fix: 5 ohm of emitter degeneration (40 ohm in the replica) and an 11 um tap MIM. The floor bench gives 7.10 dB at tt, 11.5 GHz (mid-scale 51.75 dB, best code 44 at 58.86 dB, gain -4.44 dB), and at ff, 1.32 V, -40 C 6.54 dB at 12.5 GHz with collector peaks of 1.495 V at 12.5 GHz and 1.480 V at 10.5 GHz (crossing floor runs on the working tree before commit). The crossings with the mend are in `doc/crossings.md`.
