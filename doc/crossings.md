@@ -2,11 +2,12 @@
 
 The sign-off corners tie process, supply, temperature and passives together (slow: ss, 1.08 V,
 -40 C, wcs; fast: ff, 1.32 V, 105 C, bcs). We ran each block's shortest bench once at the
-crossings that the specification's ranges also allow, with `make crossings` on commit d19fdc2
-(extracted RF core with the schematic bias, comparator and buffer, as in the sign-off; 31 minutes,
-three runs at a time; `mk/crossings.toml` holds the corners). The floor runs are short core runs at
-codes 24, 36, 48 and 60 (the floor bench, `bench/floor_bench.py`), read at the best code from the output phasors.
-Every run finished; the figures that miss a row of the specification are named below.
+crossings that the specification's ranges also allow, with `make crossings` on commit f0e8ed8
+(extracted RF core with the schematic bias, comparator and buffer, as in the sign-off; 36 minutes,
+three runs at a time; `mk/crossings.toml` holds the corners). The floor runs are short core runs
+at codes 24, 36, 48 and 60 and at mid-scale (the floor bench, `bench/floor_bench.py`, trap at
+0.5 ps and reltol 1e-4), read at the best code from the output phasors. Every run finished; the
+figures that miss a row of the specification are named below.
 
 | Crossing | Process, supply, temperature, passives |
 |---|---|
@@ -18,47 +19,45 @@ Every run finished; the figures that miss a row of the specification are named b
 
 ## Output path at the best code
 
-| Crossing | fin (GHz) | Best code | Floor (dB) | Gain (dB) | Collector peak (V) |
-|---|---|---|---|---|---|
-| ss_hot_low | 10.5 | 43 | 59.0 | -9.39 | 1.130 |
-| ss_hot_low | 12.5 | 44 | 52.4 | **-13.16** | 1.110 |
-| ff_cold_high | 10.5 | 47 | 51.5 | -2.73 | 1.484 |
-| ff_cold_high | 12.5 | 46 | 55.6 | -0.62 | **1.513** |
-| ff_hot_low | 10.5 | 43 | 52.2 | -8.38 | 1.136 |
-| ff_hot_low | 12.5 | 43 | 58.2 | -5.33 | 1.169 |
-| ss_passives_bcs | 10.5 | 51 | 52.9 | -7.73 | 1.154 |
-| ss_passives_bcs | 12.5 | 51 | 58.3 | -6.01 | 1.165 |
-| ff_passives_wcs | 10.5 | 42 | 57.3 | -5.58 | 1.414 |
-| ff_passives_wcs | 12.5 | 43 | 51.4 | -8.88 | 1.364 |
+| Crossing | fin (GHz) | Best code | Floor (dB) | Mid-scale (dB) | Improvement (dB) | Gain (dB) | Collector peak (V) |
+|---|---|---|---|---|---|---|---|
+| ss_hot_low | 10.5 | 46 | 58.75 | 48.05 | 10.70 | -9.59 | 1.129 |
+| ss_hot_low | 12.5 | 47 | 52.19 | 38.15 | 14.04 | **-12.94** | 1.111 |
+| ff_cold_high | 10.5 | 44 | 52.13 | 40.44 | 11.68 | -2.96 | 1.480 |
+| ff_cold_high | 12.5 | 43 | 56.20 | 49.65 | 6.54 | -1.37 | 1.495 |
+| ff_hot_low | 10.5 | 44 | 52.12 | 39.22 | 12.90 | -8.15 | 1.140 |
+| ff_hot_low | 12.5 | 45 | 58.15 | 49.09 | 9.06 | -5.48 | 1.167 |
+| ss_passives_bcs | 10.5 | 46 | 53.24 | 40.93 | 12.31 | -7.76 | 1.155 |
+| ss_passives_bcs | 12.5 | 46 | 58.57 | 49.58 | 8.99 | -6.58 | 1.158 |
+| ff_passives_wcs | 10.5 | 44 | 57.25 | 48.44 | 8.81 | -5.96 | 1.409 |
+| ff_passives_wcs | 12.5 | 46 | 51.30 | 38.41 | 12.89 | -8.83 | 1.365 |
 
 ## Detector, comparator, DAC and start-up
 
 | Crossing | Detector phase (deg), 10.5 / 12.5 GHz | Detector gain (mV a step) | Settling (ns) | Feedthrough (steps) | Comparator offset (mV), stage-1 gain, divider | DAC range (dB) | Pair current after start-up (mA) |
 |---|---|---|---|---|---|---|---|
-| ss_hot_low | 0.43 / 1.24 | 0.108 / 0.097 | 19.9 / 20.1 | -0.54 / -0.51 | -0.005, 8.7, 0.94 | 2.63 | 0.93 |
-| ff_cold_high | 6.62 / 6.64 | 0.102 / 0.097 | 20.7 / 20.6 | -0.83 / -0.72 | -0.001, 11.0, 0.90 | 1.89 | 2.31 |
-| ff_hot_low | 3.75 / 3.58 | 0.141 / 0.131 | 20.3 / 20.3 | -0.35 / -0.31 | -0.007, 3.3, 0.63 | 2.88 | 1.34 |
-| ss_passives_bcs | 6.15 / 6.03 | 0.067 / 0.064 | 18.6 / 18.9 | -1.42 / -1.29 | -0.001, 10.8, 0.91 | 1.58 | 1.73 |
-| ff_passives_wcs | 0.37 / 0.51 | 0.147 / 0.133 | 22.4 / 22.4 | -0.28 / -0.26 | -0.013, 7.4, 0.89 | 2.92 | 1.19 |
+| ss_hot_low | 0.25 / 1.10 | 0.090 / 0.080 | 19.8 / 20.0 | -0.73 / -0.69 | -0.005, 8.7, 0.94 | 2.06 | 1.01 |
+| ff_cold_high | 6.51 / 6.53 | 0.127 / 0.120 | 20.7 / 20.6 | -0.61 / -0.53 | -0.002, 11.0, 0.90 | 2.45 | 2.13 |
+| ff_hot_low | 3.85 / 3.73 | 0.125 / 0.116 | 20.4 / 20.3 | -0.42 / -0.38 | -0.008, 3.3, 0.63 | 2.47 | 1.42 |
+| ss_passives_bcs | 6.07 / 5.93 | 0.086 / 0.081 | 18.5 / 18.8 | -1.02 / -0.94 | -0.002, 10.8, 0.91 | 2.08 | 1.60 |
+| ff_passives_wcs | 0.53 / 0.37 | 0.122 / 0.110 | 22.5 / 22.4 | -0.39 / -0.37 | -0.011, 7.4, 0.89 | 2.31 | 1.29 |
 
 Every reference settled during the supply ramp, the comparator made no wrong decision at
 +-0.1 mV, and no run left a trial undecided.
 
 ## Misses
 
-- **Conversion gain at ss_hot_low, 12.5 GHz: -13.16 dB** against the -10 dB row (-11.46 dB on the
-  schematic core of commit 53f66c8, before the pair's idle current was halved, which cost 0.8 to
-  1.7 dB at the sign-off corners). At 10.5 GHz the same crossing gives -9.39 dB. Not mended.
-- **Collector peak at ff_cold_high, 12.5 GHz: 1.513 V** against the 1.5 V row (1.548 V on the
-  schematic core of commit 53f66c8). Not mended; a pair bias that falls at cold is the likely mend.
-- **Detector gain** under the 0.1 mV that the row asks at tt: 0.097 mV at ss_hot_low and
-  ff_cold_high, 12.5 GHz, and 0.064 to 0.067 mV at ss_passives_bcs, where the slow pair with a
-  low-ohm sense resistor moves the sense node least. The row holds at tt only; at the sign-off's
-  slow corner the detector gives 0.071 to 0.076 mV a step and the sign bench still decides right.
-- Detector settling is 18.6 to 22.4 ns, over the 19 ns aimed at in all but ss_passives_bcs, as at
+- **Conversion gain at ss_hot_low, 12.5 GHz: -12.94 dB** against the -10 dB row (-13.16 dB in the
+  run of commit d19fdc2, before the buffer's 5 ohm degeneration). At 10.5 GHz the same crossing
+  gives -9.59 dB. Not mended.
+- **Detector gain** under the 0.1 mV that the row asks at tt: 0.090 and 0.080 mV at ss_hot_low and
+  0.086 and 0.081 mV at ss_passives_bcs (10.5 and 12.5 GHz), where the slow pair moves the sense
+  node least. The row holds at tt only, and the sign bench still decides right at slow.
+- Detector settling is 18.5 to 22.5 ns, over the 19 ns aimed at in all but ss_passives_bcs, as at
   the sign-off corners (`signoff/pending`, detector_settling).
 - At ff_hot_low the comparator's stage-1 gain falls to 3.3 with a divider of 0.63 (total gain
   near 5), with 95 mV across the stage-1 pair. It still decided right at +-0.1 mV.
 
-None of these cases is a row of the project's own configuration yet; they stay listed in
-`signoff/pending`.
+The collector peak holds at every crossing, with 5 mV to spare at ff_cold_high, 12.5 GHz
+(1.513 V in the run of commit d19fdc2), and calibration gains at least 6.54 dB over mid-scale.
+The misses are not rows of the project's own configuration; they stay listed in `signoff/pending`.
