@@ -303,3 +303,8 @@ schematic bias, comparator and buffer.
      - minor
      - 5 ohm emitter degeneration and an 11 um tap MIM
      - ``improvement_centre`` (floor bench), ``make crossings``
+   * - Comparator offset 0.63 mV at 3 sigma at fast: stage-1 headroom lost under mismatch,
+       large latch offset
+     - serious
+     - rhigh stage-1 loads, stage 2 at a replica level, split latch pairs; fast 0.129 mV, pending
+     - ``comparator`` bench, comparator_offset, comparator_decisions

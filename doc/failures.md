@@ -286,6 +286,11 @@ transistor runs at tt unless said otherwise.
 - Failed: under the sign-off's 30 mismatch seeds at fast (ff, 1.32 V, 105 C), the comparator bench with its search widened to +-4.096 mV gave offsets of -2.76 to +2.93 mV, two samples beyond the search, and 22 of 30 samples decided +-0.1 mV at the detector output wrongly (`signoff sim signoff/wacod.toml comparator --corner fast --samples 30` on commit ff19926 with the widened bench). The former search spanned +-0.256 mV and clipped such offsets to its ends, and the row ran its samples at tt only.
 - Cause 1, the reference: the pbias current that sets both tails ran 10.5 to 14.4 uA over the samples at fast (6.5 % sigma). With the flat cell's own devices matched it spread 1.3 %, so the spread is the kit's 10 % sigma of emitter area for every npn13G2 instance, which moves the delta-Vbe of one Nx=1 against one Nx=8. The stage-1 load drop followed, and the headroom of the stage-1 pair ran from 60 to 265 mV (145 mV nominal). Under 150 mV the pair runs in triode: the total gain ran from 0.53 to 46.
 - Cause 2, the latch: with only the latch's devices mismatched, its offset referred to its own input is about 1.7 mV sigma at tt but about 6 mV at fast, where its PMOS input pair, clamped at 0.375 of the supply, starts its decision far above threshold and integrates for a short time.
+- Attempt 1, preamp headroom: stage 1 loads rhigh (2 kohm), whose drop falls when hot and at bcs, where the pair's source sits lowest; stage 2 is clamped through transmission gates to x2cm, a replica level that holds its source about 0.2 V under vdd; the comparator's feed takes half its current from the PTAT cell, whose delta-Vbe error is independent of the flat cell's; the vcm divider is four times wider. Over the 30 samples the worst stage-1 headroom is 193 mV and the worst total gain 38 at ff, 1.08 V, 105 C (37 mV and 0.11 before), and 47 at fast (0.53 before). The offset at 3 sigma was 0.07, 0.05, 0.20 and 0.21 mV at tt, slow, fast and ff, 1.08 V, 105 C, and with the latch's devices matched within 0.035 mV at all four. The latch's own offset was left.
+- Attempt 2, latch pairs split into separate devices: the kit draws one length error (2 nm sigma) and one width error per device instance, whatever its width or fingers, so a pair of one or two instances keeps a length mismatch that no width removes. The input pair is 16 devices of 4u/0.5u a side, the PMOS cross pair 4 of 2u/0.26u and the NMOS cross pair 8 of 1u/0.5u. The latch alone, at its input, gives 1.36 mV sigma at ff, 1.08 V, 105 C against 3.05 mV (30 seeds). Doubling every latch area gave 1.9 mV at fast, from more kickback, and a latch common mode raised towards vdd - 0.55 V gave 1.2 mV but decided far more slowly. The larger input pair takes the divider into the latch from 0.95 to 0.87, and the nominal total gain is 75, 71, 48 and 37 at tt, slow, fast and ff, 1.08 V, 105 C. The offset at 3 sigma is 0.054, 0.088, 0.129 and 0.158 mV there, with one wrong decision at +-0.1 mV at ff, 1.08 V, 105 C and none at tt, slow and fast; comp_lead is 0.912, 1.394 and 0.696 ns at tt, slow and fast, and valid now follows clk by 3.62 ns at slow (3.17 ns before).
+- Attempt 3, stage 2's neutralizing MIMs raised from 8.7 um to 10.7 um with 0.94 pF of storage into the latch: the positive feedback lifts the total gain to 148, 97, 88 and 60, and fast, tt and ff, 1.08 V, 105 C met the row (0.069, 0.031 and 0.098 mV). Slow failed at 0.187 mV with 4 wrong decisions: stage 1's output drifts by 1.0 to 1.3 mV after its clamp opens, and the slower stage 2 carries it to the latch (-22.7 mV at the latch input of sample 18 against -6.6 mV with 8.7 um). Not kept.
+- Status: attempts 1 and 2 are in the design. The row stays unmet at fast and at ff, 1.08 V, 105 C (`signoff/pending`); the comparator_decisions row is met at tt, slow and fast. Figures are schematic, from the comparator bench with the sign-off's 30 seeds.
+
 
 ## Calibration gained under 6 dB at mid-band
 - Failed: at tt, 11.5 GHz the best code (44) left the output's fundamental 58.50 dB under 2 fin against 52.62 dB at mid-scale, 5.88 dB of improvement, and at ff, 1.32 V, -40 C (bcs passives), 12.5 GHz it gave 5.50 dB (fixed-code core runs on the extracted core at reltol 1e-4). The floor bench at its new tolerance (trap, 0.5 ps, reltol 1e-4) on the working tree after commit f85807a read 5.92 dB at tt, 11.5 GHz (`signoff sim signoff/wacod.toml floor --corner tt --at fin=11.5e9`). At reltol 1e-3 the floor moved by up to 0.8 dB with the step and method, and the improvement row was judged at the band edges only, so the miss had not shown.
