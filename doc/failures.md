@@ -300,3 +300,8 @@ transistor runs at tt unless said otherwise.
 - Attempt 3, emitter degeneration alone with the tap MIM enlarged: the buffer's own feedback takes down the 3 fin at its base-emitter junction. 5 ohm with an 11.6 um tap gave 7.70 dB and a gain of -4.76 dB at tt, 11.5 GHz; 6 ohm gave 8.37 dB and -5.22 dB (fixed-code runs, gear, 1 ps, reltol 1e-4).
 - Attempt 4, 5 ohm with a 13 um tap: the floor bench gave 8.31 dB at tt, 11.5 GHz, but `make crossings` on its working tree put the collector peak at ff, 1.32 V, -40 C, 10.5 GHz at 1.548 V against 1.468 V before, since the larger tap pulls the tank's tuning down towards 21 GHz. With the 10.3 um tap of before the peak there was 1.452 V, but the improvement was 6.72 dB at tt, 11.5 GHz and 6.09 dB at ff, 1.32 V, -40 C, 12.5 GHz, with a peak of 1.497 V.
 - Fix: 5 ohm of emitter degeneration (40 ohm in the replica) and an 11 um tap MIM. The floor bench gives 7.10 dB at tt, 11.5 GHz (mid-scale 51.75 dB, best code 44 at 58.86 dB, gain -4.44 dB), and at ff, 1.32 V, -40 C 6.54 dB at 12.5 GHz with collector peaks of 1.495 V at 12.5 GHz and 1.480 V at 10.5 GHz (crossing floor runs on the working tree before commit). The crossings with the mend are in `doc/crossings.md`.
+
+## Search rejection row ran the model with no input frequency
+- Failed: the clean-clone `.ci/run` of commit 574ab08 ended with an error in the spec check: the project row search_rejection ran the model bench at tt, slow and fast with no input frequency, and the bench, which reads fin from the row since commit f85807a, exited with "SIGNOFF_FIN is not set".
+- Cause: the locked model rows gained both band edges, and the project's own row kept none.
+- Fix: search_rejection runs at 10.5 and 12.5 GHz like the locked model rows, so it shares their runs. In that CI run those runs gave a worst final code at 46.94 dB at slow, 12.5 GHz and 49.15 to 57.12 dB elsewhere.
