@@ -55,87 +55,87 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 8e4839d on a clean clone, on 24 December
-2026 (47 min 25 s on 8 cores), except the start-up current row. `signoff/wacod.toml` simulates the
+Every figure below comes from the `.ci/run` of commit 574ab08 on a clean clone, on 25 December
+2026 (50 min 33 s on 8 cores). `signoff/wacod.toml` simulates the
 extracted netlist of `wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the
 schematics of the bias, comparator and buffer beside it, at the corners of the specification. The
 table is the one that signoff wrote (`build/signoff/wacod/spec/table.md`). signoff's own status
 words say "on the schematic" for every mixed netlist, so they are replaced here by what was
-simulated. The run ended SIGNOFF PASS for both `signoff/wacod.toml` and `signoff/wacod_rfcore.toml`,
-with 285 tests passed and the five planted faults caught. The start-up bench has since read the
-pair current over 20 ns of drive instead of 50 ns, to shorten the run, and its row shows
-`signoff sim signoff/wacod.toml startup` at the three corners on the working tree of the next
-commit (1.4404, 1.5620 and 1.5113 mA at tt, slow and fast, against 1.4420, 1.5632 and 1.5136 mA
-over 50 ns). The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
+simulated. `signoff/wacod_rfcore.toml` ended SIGNOFF PASS. `signoff/wacod.toml` ended SIGNOFF FAIL
+on two rows: the comparator offset at fast, which stands in `signoff/pending`, and
+search_rejection, which ran the model with no input frequency and gave no value (mended in commit
+9d0fc8a; the same run's band-edge model runs printed its figure). 288 tests passed and the five
+planted faults were caught. The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
 and 2.8 pF that stand for the detector, so its offset and lead rows stay schematic figures. The
 model rows come from `model/wacod_model.py` with parameters from short runs of the extracted core
 at each corner. `doc/datasheet.md` gives the same figures by parameter, with the curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.475 | dB | tt fin=11500000000.0 | 58.475 | 58.475 | met, extracted core |
-| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.175 | dB | tt fin=11500000000.0 sample 3 | 58.175 | 59.45 | met, extracted core |
-| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 50.092 | dB | slow fin=12500000000.0 | 50.092 | 58.179 | met, extracted core |
-| Rejection gained by calibration over the mid-scale code | at least 6 | 6.596 | dB | slow fin=10500000000.0 | 6.596 | 12.547 | met, extracted core |
-| Conversion gain at -3 dBm input | at least -10 | -9.2963 | dB | slow fin=12500000000.0 | -9.2963 | -4.2979 | met, extracted core |
-| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | 0.098849 | mV | tt, 3sigma of 30 samples | -0.084049 | 0.098849 | met on the schematic (bias and comparator alone) |
+| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.794 | dB | tt fin=11500000000.0 | 58.794 | 58.794 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.675 | dB | tt fin=11500000000.0 sample 3 | 58.675 | 59.995 | met, extracted core |
+| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.755 | dB | slow fin=12500000000.0 | 49.755 | 58.437 | met, extracted core |
+| Rejection gained by calibration over the mid-scale code, band edges and centre | at least 6 | 7.5366 | dB | tt fin=11500000000.0 | 7.5366 | 12.639 | met, extracted core |
+| Conversion gain at -3 dBm input | at least -10 | -9.7306 | dB | slow fin=12500000000.0 | -9.7306 | -4.9401 | met, extracted core |
+| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | -0.12886 | mV | fast, 3sigma of 30 samples | -0.12886 | 0.1224 | missed on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
-| Distance of the search's final code from the best code, model | at most 4 | 4 | LSB | tt | 3 | 4 | met, model with parameters from the extracted core |
-| Calibration clocks until the search ends, model | at most 8 | 7 |  | tt | 7 | 7 | met, model with parameters from the extracted core |
-| Supply current at typical | at most 12 | 10.482 | mA | tt fin=11500000000.0 | 10.482 | 10.482 | met, extracted core |
-| Model against transistors, mid-scale rejection | at most 3 | 0.4946 | dB | tt | 0.4946 | 0.4946 | met, model with parameters from the extracted core |
-| Peak voltage at the pair's collectors | at most 1.5 | 1.4227 | V | fast fin=12500000000.0 | 1.1271 | 1.4227 | met, extracted core |
-| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.8748 | dB | slow | 1.8748 | 2.5605 | met, extracted core |
-| Detector drive against the residual's amplitude axis | at most 10 | 4.4337 | deg | fast fin=10500000000.0 | 1.1493 | 4.4337 | met, extracted core |
-| Detector output per DAC step at typical | at least 0.1 | 0.1023 | mV | tt fin=12500000000.0 | 0.1023 | 0.1105 | met, extracted core |
-| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4404 | mA | tt | 1.4404 | 1.5620 | met, extracted core (20 ns window, see below) |
+| Distance of the search's final code from the best code, worst over offset signs, noise and the null's place within a step, band edges, model | at most 4 | 4 | LSB | tt fin=12500000000.0 | 3 | 4 | met, model with parameters from the extracted core |
+| Calibration clocks until the search ends, band edges, model | at most 8 | 7 |  | tt fin=10500000000.0 | 7 | 7 | met, model with parameters from the extracted core |
+| Supply current at typical | at most 12 | 10.453 | mA | tt fin=11500000000.0 | 10.453 | 10.453 | met, extracted core |
+| Model against transistors, mid-scale rejection predicted from block parameters, band edges | at most 3 | 0.5841 | dB | tt fin=10500000000.0 | 0.5668 | 0.5841 | met, model with parameters from the extracted core |
+| Peak voltage at the pair's collectors | at most 1.5 | 1.4079 | V | fast fin=12500000000.0 | 1.1232 | 1.4079 | met, extracted core |
+| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.875 | dB | slow | 1.875 | 2.5597 | met, extracted core |
+| Detector drive against the residual's amplitude axis | at most 10 | 4.4772 | deg | fast fin=10500000000.0 | 1.1641 | 4.4772 | met, extracted core |
+| Detector output per DAC step at typical | at least 0.1 | 0.1019 | mV | tt fin=12500000000.0 | 0.1019 | 0.1101 | met, extracted core |
+| Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4321 | mA | tt | 1.4321 | 1.5596 | met, extracted core |
 | Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
 | Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
 | Unknown outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.2001 | ns | tt | 0.2001 | 0.2001 | met, routed by OpenROAD |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.1796 | ns | tt | 0.1796 | 0.1796 | met, routed by OpenROAD |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met, routed by OpenROAD |
-| Rejection after calibration, stretch | at least 52 | 50.092 | dB | slow fin=12500000000.0 | 50.092 | 58.179 | missed, extracted core (stretch) |
-| Rejection held across a 60 C step without recalibration, model | at least 45 | 57.636 | dB | fast | 57.636 | 58.019 | met, model with parameters from the extracted core (stretch) |
-| Rejection at the mid-scale code | no limit | 45.007 | dB | tt fin=10500000000.0 | 38.578 | 51.583 | measured, extracted core (stretch) |
-| Third-harmonic rejection after calibration | no limit | 36.105 | dB | tt fin=10500000000.0 | 32.825 | 38.538 | measured, extracted core (stretch) |
-| Lead of comp over valid at the comparator, worse decision direction | at least 0.5 | 0.69585 | ns | fast | 0.69585 | 1.3935 | met on the schematic (bias and comparator alone) |
-| Rejection at the search's worst final code over offset signs and noise, model | at least 45 | 55.328 | dB | slow | 55.328 | 57.843 | met, model with parameters from the extracted core |
+| Rejection after calibration, stretch | at least 52 | 49.755 | dB | slow fin=12500000000.0 | 49.755 | 58.437 | missed, extracted core (stretch) |
+| Rejection held across a 60 C step without recalibration, band edges, model | at least 45 | 49.776 | dB | slow fin=12500000000.0 | 49.776 | 58.719 | met, model with parameters from the extracted core (stretch) |
+| Rejection at the mid-scale code | no limit | 45.044 | dB | tt fin=10500000000.0 | 37.985 | 50.864 | measured, extracted core (stretch) |
+| Third-harmonic rejection after calibration | no limit | 36.211 | dB | tt fin=10500000000.0 | 33.242 | 38.174 | measured, extracted core (stretch) |
+| Lead of comp over valid at the comparator, worse decision direction | at least 0.5 | 0.69583 | ns | fast | 0.69583 | 1.3938 | met on the schematic (bias and comparator alone) |
+| Wrong comparator decisions at +-0.1 mV on the detector output, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic (bias and comparator alone) |
+| Rejection gained over the mid-scale code at the best code, 11.5 GHz, fixed-code runs at reltol 1e-4 | at least 6 | 7.1042 | dB | tt fin=11500000000.0 | 7.1042 | 7.1042 | met, extracted core |
+| Rejection at the search's worst final code over offset signs and noise, model | at least 45 |  | dB |  |  |  | not measured: the row ran the model with no input frequency (mended in commit 9d0fc8a); the band-edge model runs of this run printed 46.94 dB at slow, 12.5 GHz and 49.15 to 57.12 dB elsewhere |
+
 
 The whole bench releases reset at 2 ns, before its first clock edge, so the edge at 5 ns only
 auto-zeroes the comparator on mid-scale, the edges at 25 to 125 ns decide bits 5 to 0, and the run
 still ends at 140 ns with the mid-scale window (10 to 14 ns) on code 32 throughout. At tt and
-11.5 GHz the search ends at code 45 after 7 clocks (one auto-zero and six decisions) with 58.5 dB of
-rejection, from 52.2 dB at mid-scale, and 10.48 mA from the supply. `comp` leads `valid` by 0.70 ns
+11.5 GHz the search ends at code 45 after 7 clocks (one auto-zero and six decisions) with 58.8 dB of
+rejection, from 51.3 dB at mid-scale, and 10.45 mA from the supply. `comp` leads `valid` by 0.70 ns
 at fast, 0.91 ns at tt and 1.39 ns at slow. The start-up bench finds every reference within 5 % of
-its final value by the end of a 10 us supply ramp at every corner. Improvement is at least 6.60 dB, at slow, 10.5 GHz, where
-the margin stays thin: with the balun's +2 deg the floor at the best code there is the quadrature of
-the base current that the drive's common-mode part makes, which no bias code removes
-(`doc/failures.md`). The sign bench of the same run found the best code from the output phasors at
-44 (tt), 48 (slow) and 43 (fast), and printed the detector and preamp noise (a .noise estimate,
-since ngspice devices are silent in transient) as 75.1, 71.9 and 100.1 uV rms, which is 2.13, 2.56
-and 2.48 steps at 3 sigma against a margin of 2.96, 2.97 and 3.26 steps four codes from the best
-one. The detector bench gives 0.102 to 0.111 mV a step at tt, 0.083 to 0.090 at slow and 0.116 to
-0.126 at fast, with a feedthrough offset of -0.62 to -0.67, -1.20 to -1.28 and -0.27 to -0.31 steps,
-and reads the balun at the core's pins as 0.98 to 1.00 dB and 2.36 to 2.50 deg. The DAC unit comes
-from the flat reference, so the residual per step at the sense node is 0.176 to 0.177, 0.226 to
-0.229 and 0.273 to 0.278 mV at slow, tt and fast.
+its final value by the end of a 10 us supply ramp at every corner. Improvement is at least 7.54 dB,
+at tt, 11.5 GHz, where the trap leaves the least in-phase residual at mid-scale; the floor bench's
+fixed-code runs at reltol 1e-4 give 7.10 dB there. The sign bench of the same run found the best
+code from the output phasors at 44 (tt), 48 (slow) and 43 (fast), and printed the detector and
+preamp noise (a .noise estimate, since ngspice devices are silent in transient) as 73.4, 70.4 and
+87.7 uV rms, which is 2.09, 2.50 and 2.18 steps at 3 sigma against a margin of 2.94, 2.97 and
+3.23 steps four codes from the best one. The detector bench gives 0.102 to 0.110 mV a step at tt,
+0.083 to 0.090 at slow and 0.115 to 0.125 at fast, with a feedthrough offset of -0.61 to -0.66,
+-1.19 to -1.24 and -0.26 to -0.31 steps, and reads the balun at the core's pins as 0.98 to 1.00 dB
+and 2.36 to 2.50 deg. The DAC unit comes from the flat reference, so the residual per step at the
+sense node is 0.176 to 0.177, 0.226 to 0.229 and 0.273 to 0.278 mV at slow, tt and fast.
 
 The model bench takes the sense node's fundamental at mid-scale and with each bit flipped, one
 device's fundamental (from the balun's phase error reversed), the detector's gain, lead and
 feedthrough (from a step from code 32 to 48), the comparator's systematic offset and the .noise
-estimate of the decision noise, and runs the search clock by clock as `rtl/wacod_sar.sv` does. Its
-nominal search ends on code 45 at tt, 47 at slow and 43 at fast. Over both offset signs and 3 sigma
-of noise it ends at most 4, 4 and 3 codes from its best code (46, 48 and 44), and 2, 3 and 2 codes
-without the noise, so the search row is met with no code to spare at slow, where the detector gives
-0.086 mV a step. The rejection at the worst final code is at least 55.3 dB. With the former PTAT
-DAC unit the search ended 5 codes off at slow (`doc/failures.md`, 'Search five codes off at
-slow'). At tt the model's mid-scale rejection is
-52.42 dB against 51.93 dB for the whole circuit held at mid-scale. The logic bench found no failure
-over the 64 null codes, the reset test no unknown output, and the SAR routed by the PDK's stock
-OpenROAD flow has 0.200 ns of setup and 0.180 ns of hold slack over the slow and fast corners with
-a 5 % derate, with no routing or DRC violation. The constraints let `comp` arrive as late as 0.70 ns
-before the `valid` edge that clocks the SAR, the comparator bench's lead at fast.
+estimate of the decision noise, and runs the search clock by clock as `rtl/wacod_sar.sv` does, at
+both band edges. Its nominal search ends on codes 44 and 45 at tt, 46 at slow and 43 at fast
+(10.5 and 12.5 GHz). Over both offset signs and 3 sigma of noise it ends at most 4, 4 and 3 codes
+from its best code (45 and 46, 48, 44), and 2, 3 and 2 codes without the noise, so the search row
+is met with no code to spare at slow and at tt, 12.5 GHz. The rejection at the worst final code is
+at least 46.94 dB, at slow, 12.5 GHz. At tt the model's mid-scale rejection is 45.35 and 42.91 dB
+against 44.76 and 42.34 dB for the whole circuit held at mid-scale. The logic bench found no
+failure over the 64 null codes, the reset test no unknown output, and the SAR routed by the PDK's
+stock OpenROAD flow has 0.200 ns of setup and 0.180 ns of hold slack over the slow and fast corners
+with a 5 % derate, with no routing or DRC violation. The constraints let `comp` arrive as late as
+0.70 ns before the `valid` edge that clocks the SAR, the comparator bench's lead at fast.
 
 On the schematic core (sign-off run of commit 17a697c, before the drawing and the halved idle
 current of the pair) every binding row that has a bench was met: rejection 50.9 to 58.8 dB,
@@ -145,9 +145,10 @@ best code at every corner and band edge, with the balun's +2 deg phase error, wh
 residual than -2 deg in all six, so the whole bench runs +2 deg. On the extracted core of commit
 bcfee20 the floor bench gives 50.6 dB at slow, 12.5 GHz and 51.7 to 58.1 dB elsewhere.
 `doc/crossings.md` records each block's shortest bench at five crossings of the ranges on the
-extracted core (`make crossings` on commit d19fdc2), with three misses that are not mended yet:
--13.16 dB of gain at ss, 105 C, 1.08 V, 12.5 GHz, a 1.513 V collector peak at ff, -40 C, 1.32 V,
-12.5 GHz, and the detector's gain under 0.1 mV a step at three crossings.
+extracted core (`make crossings` on commit f0e8ed8), with two misses that are not mended yet:
+-12.94 dB of gain at ss, 105 C, 1.08 V, 12.5 GHz, and the detector's gain under 0.1 mV a step at
+two crossings. Calibration gains at least 6.54 dB there, and the collector peak stays at or under
+1.495 V.
 
 ### Drawn core
 
@@ -158,11 +159,11 @@ carry short, equal wiring, and the limiter's bases share one track span. `signof
 signoff/wacod_rfcore.toml` checks the drawing with the kit's DRC deck, LVS and a capacitance
 extraction, and runs the detector's phase deck (`bench/detector_phase.sp`) on the extracted
 netlist. In the `.ci/run` named under Results it ended SIGNOFF PASS: zero DRC errors, an LVS match,
-the planted DRC fault caught, and detector_phase on the extracted core of 1.25 to 4.20 deg over the
+the planted DRC fault caught, and detector_phase on the extracted core of 1.26 to 4.22 deg over the
 three corners and both band edges (worst at fast, 10.5 GHz). The 50 ns detector bench of
-`signoff/wacod.toml` reads 1.15 to 4.43 deg on the same extraction. The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
+`signoff/wacod.toml` reads 1.16 to 4.48 deg on the same extraction. The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
 ring switches and lower-ohm delay sections brought it above 0.1 mV (`doc/failures.md`), and it is
-0.102 to 0.111 mV in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
+0.102 to 0.110 mV in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
 with resistance and finds 0.604 ohm in series with the 16.2 ohm sense resistor (3.7 %); it was not
 rerun on the present drawing, whose pair and sense resistor are unchanged.
 
@@ -188,9 +189,14 @@ Five planted faults are checked by the sign-off:
 | `tests/faults/sar_bit_cleared_late.patch` | the SAR clears a rejected bit one clock late | logic_bench |
 | `tests/faults/top_code_bus_reversed.patch` | the code bus wired to the DAC in reverse bit order in `wacod_top` | model_agreement |
 
-The project adds one row of its own to the locked ones: comp_lead, at least 0.5 ns of lead of
-`comp` over `valid` in both decision directions at every corner, so that the SAR's flip-flops
-have their next-state logic and setup time.
+The project adds rows of its own to the locked ones:
+
+| Row | Limit | Why |
+|---|---|---|
+| comp_lead | at least 0.5 ns at every corner | lead of `comp` over `valid` in both decision directions, so that the SAR's flip-flops have their next-state logic and setup time |
+| comparator_decisions | no wrong decision, 30 samples at tt, slow and fast | the comparator's decision at +-0.1 mV on the detector output, which a sample with collapsed preamp gain gets wrong |
+| improvement_centre | at least 6 dB at tt, 11.5 GHz | the floor bench's fixed-code runs at reltol 1e-4, which resolve the calibrated floor at mid-band |
+| search_rejection | at least 45 dB at both band edges | rejection at the model search's worst final code over offset signs and noise |
 
 ## Run times
 
@@ -200,38 +206,32 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
-The `.ci/run` named under Results took 47 min 25 s on 8 cores and 333 CPU-minutes, 2815 s of it in
-the two `signoff run` commands, which run side by side, and 9 s in the tests. In the whole-circuit
-configuration its spec rows took 2373 s and the reruns of its four faults 440 s. Wall time of each
-bench run, with every core busy:
+The `.ci/run` named under Results took 50 min 33 s on 8 cores and 358 CPU-minutes, of which 8 s
+went to the tests and the rest mostly to the two `signoff run` commands, which run side by side. In
+the whole-circuit configuration its spec rows took 2753 s and the reruns of its four faults 256 s.
+Wall time of each bench run, with every core busy:
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 7 corners and band edges, 3 mismatch samples | 15.5 to 18 min |
-| sign (two core decks at a time) | 3 | 11.5 min |
-| model (two core decks at a time) | 3 | 10 to 10.5 min |
-| dac (two core decks at a time) | 3 | 1.5 to 2 min |
-| detector | 6 | 5 to 6.5 min |
-| startup (50 ns of drive) | 3 | 3.5 to 4 min |
-| comparator | 30 samples and 3 corners | 0.5 to 1 min |
-| flow | 1 | 2 min |
+| whole | 9 corners and frequencies, 3 mismatch samples | 11 to 14 min |
+| sign (two core decks at a time) | 3 | 10 to 11 min |
+| model (two core decks at a time) | 6 (band edges) | 5 to 9 min |
+| floor (two core decks at a time) | 1 | 6 min |
+| dac (two core decks at a time) | 3 | 2 min |
+| detector | 6 | 4.5 to 5 min |
+| startup (20 ns of drive) | 3 | 1.5 min |
+| comparator | 30 samples and 3 corners | 36 to 42 s |
+| flow | 1 | 1.5 min |
 | logic | 1 | under 1 s |
-| planted faults (four) | at their rows' corners | 440 s together |
-| drawn core's phase deck | 6 | 2.5 min, beside the whole runs |
+| planted faults (four) | at their rows' corners | 256 s together |
+| drawn core's phase deck | 6 | 2 min, beside the whole runs |
 
 The run is CPU-bound, and a whole run takes 12.9 CPU-minutes alone (770 s at tt and at fast,
-12.5 GHz) against 15.5 to 18 minutes with every core busy. The run of 8e4839d was 2 min 25 s over
-its 45 minute budget, although the drawn core's detector bench had become the phase deck and the
-dac and sign benches' fixed-code runs had been cut to 4 ns. The next commit cuts the two tails
-that its timeline showed. The start-up runs came last in the spec rows, and the planted start-up
-fault reruns its three corners two at a time, so the start-up bench now reads the pair current
-over 20 ns of drive (105 s a run alone instead of 213 s) and saves only the nodes that it
-measures. The model bench, whose planted fault ends the fault reruns, runs its comparator deck
-beside its core runs. The detector bench also saves only its probes. The clean-clone `.ci/run` of
-that commit, d69a224, took 43 min 54 s on 8 cores and 325 CPU-minutes (spec rows 2338 s, fault
-reruns 262 s, 2602 s in the two `signoff run` commands), within the 45 minute budget. It ended
-SIGNOFF PASS for both configurations, and its figures equal those of 8e4839d except the start-up
-currents, which it read as 1.4404, 1.5620 and 1.5113 mA, as in the table.
+12.5 GHz) against 11 to 14 minutes with every core busy. The clean-clone `.ci/run` of commit d69a224
+took 43 min 54 s and 325 CPU-minutes. The whole bench has since gained its 11.5 GHz runs at slow and
+fast, the comparator its 30 samples at slow and fast, and the floor bench a run at tt, 11.5 GHz,
+which brought the run named under Results to 50 min 33 s, over its 45 minute budget
+(`signoff/pending`, ci_time).
 The model bench first took 26 CPU-minutes a corner and now takes about 9 (527 CPU-seconds at tt in a run alone on the working tree of d69a224; `doc/failures.md`,
 'Model bench over its CPU share'). Letting all ten whole runs start at once (two slots over the
 cores, with four core decks a command bench) made the run slower: the `.ci/run` of commit 26fee30

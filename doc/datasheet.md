@@ -56,7 +56,7 @@ The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, worst-case passives) 
 
 ## Electrical characteristics
 
-Every figure in this table comes from the clean-clone .ci/run of commit 8e4839d (24 December 2026), except the pair current after the supply ramp, which is read over 20 ns of drive since then (`signoff sim signoff/wacod.toml startup` on the working tree of the next commit). Minimum and maximum are taken over the three
+Every figure in this table comes from the clean-clone .ci/run of commit 574ab08 (25 December 2026). Its spec check ended with an error on the search_rejection row, which ran the model with no input frequency (mended in commit 9d0fc8a), so that row gives the worst_rejection_db that the same run's band-edge model runs printed. Minimum and maximum are taken over the three
 corners, and over both band edges (10.5 and 12.5 GHz) where the row has them. Typical is tt.
 Transistor figures marked "extracted" simulate the drawn and extracted RF core (pair, DAC and
 detector) with the schematics of the bias, comparator and buffer beside it. "Schematic" figures
@@ -65,27 +65,29 @@ from block runs on the extracted core at the same corner.
 
 | Parameter | Min | Typ | Max | Unit | Source | Limit |
 |---|---|---|---|---|---|---|
-| Fundamental rejection after calibration, band edges | 50.09 (slow, 12.5 GHz) | 54.12 to 55.62 | 58.18 | dB | extracted | at least 45 |
-| Fundamental rejection after calibration, 11.5 GHz | | 58.48 | | dB | extracted | at least 45 |
-| Same, three mismatch samples at tt | 58.18 | | 59.45 | dB | extracted | at least 45 |
-| Fundamental rejection at the mid-scale code | 38.58 (slow, 12.5 GHz) | 43.13 to 45.01 | 51.58 | dB | extracted | none |
-| Improvement by calibration | 6.60 (slow, 10.5 GHz) | 10.61 to 11.00 | 12.55 | dB | extracted | at least 6 |
-| Third-harmonic rejection after calibration | 32.83 (fast, 10.5 GHz) | 36.11 to 36.94 | 38.54 | dB | extracted | none |
-| Conversion gain at -3 dBm | -9.30 (slow, 12.5 GHz) | -7.04 to -5.49 | -4.30 | dB | extracted | at least -10 |
-| Supply current | | 10.48 | | mA | extracted | at most 12 |
-| Collector peak voltage | 1.127 | 1.266 to 1.300 | 1.423 (fast, 12.5 GHz) | V | extracted | at most 1.5 |
-| Imbalance that the end codes null, smaller side | 1.875 (slow) | 2.236 | 2.561 | dB | extracted | at least 1.5 |
-| Detector drive against the residual's axis | 1.15 | 2.89 to 3.44 | 4.43 (fast, 10.5 GHz) | deg | extracted | at most 10 |
-| Detector output per DAC step | | 0.1023 to 0.1105 | | mV | extracted | at least 0.1 |
+| Fundamental rejection after calibration, band edges | 49.75 (slow, 12.5 GHz) | 53.94 to 56.05 | 58.44 | dB | extracted | at least 45 |
+| Fundamental rejection after calibration, 11.5 GHz | | 58.79 | | dB | extracted | at least 45 |
+| Same, three mismatch samples at tt | 58.67 | | 60.00 | dB | extracted | at least 45 |
+| Fundamental rejection at the mid-scale code | 37.98 (slow, 12.5 GHz) | 42.59 to 45.04 | 50.86 | dB | extracted | none |
+| Improvement by calibration, band edges | 7.57 (slow, 10.5 GHz) | 11.00 to 11.35 | 12.64 | dB | extracted | at least 6 |
+| Improvement by calibration, band centre (11.5 GHz) | 7.54 (tt) | 7.54 | 9.21 (fast) | dB | extracted | at least 6 |
+| Same, fixed-code floor runs at reltol 1e-4, 11.5 GHz | | 7.10 | | dB | extracted | at least 6 |
+| Third-harmonic rejection after calibration | 33.24 (fast, 10.5 GHz) | 36.21 to 36.51 | 38.17 | dB | extracted | none |
+| Conversion gain at -3 dBm | -9.73 (slow, 12.5 GHz) | -7.69 to -5.58 | -4.94 | dB | extracted | at least -10 |
+| Supply current | | 10.45 | | mA | extracted | at most 12 |
+| Collector peak voltage | 1.123 | 1.258 to 1.299 | 1.408 (fast, 12.5 GHz) | V | extracted | at most 1.5 |
+| Imbalance that the end codes null, smaller side | 1.875 (slow) | 2.236 | 2.560 | dB | extracted | at least 1.5 |
+| Detector drive against the residual's axis | 1.16 | 2.94 to 3.47 | 4.48 (fast, 10.5 GHz) | deg | extracted | at most 10 |
+| Detector output per DAC step | | 0.1019 to 0.1101 | | mV | extracted | at least 0.1 |
 | Wrong decisions four steps either side of the best code | 0 | 0 | 0 | | extracted | 0 |
-| Pair current after a 10 us supply ramp | 1.440 (tt) | 1.440 | 1.562 | mA | extracted | at least 0.5 |
+| Pair current after a 10 us supply ramp | 1.432 (tt) | 1.432 | 1.560 | mA | extracted | at least 0.5 |
 | Reference settling after a 10 us supply ramp | 0 | 0 | 0 | ns | extracted | at most 1000 |
-| Comparator offset after auto-zero, mean and 3 sigma, 30 samples | -0.084 | | 0.099 | mV | schematic | within 0.1 |
-| Lead of comp over valid | 0.696 (fast) | 0.911 | 1.394 | ns | schematic | at least 0.5 |
-| Search's final code from the best code | 3 | 4 | 4 (tt, slow) | codes | model | at most 4 |
+| Comparator offset after auto-zero, 3 sigma about the mean, 30 samples | -0.129 (fast) | -0.054 to 0.053 at tt, -0.088 to 0.082 at slow, -0.129 to 0.122 at fast | 0.122 (fast) | mV | schematic | within 0.1 (fast over it, pending) |
+| Lead of comp over valid | 0.696 (fast) | 0.912 | 1.394 | ns | schematic | at least 0.5 |
+| Search's final code from the best code, band edges | 3 | 3 to 4 | 4 (tt at 12.5 GHz, slow) | codes | model | at most 4 |
 | Calibration clocks | 7 | 7 | 7 | | model | at most 8 |
-| Rejection at the worst final code | 55.33 (slow) | 57.84 | 57.84 | dB | model | at least 45 |
-| Mid-scale rejection, model against transistors | | 0.49 | | dB | model and extracted | at most 3 |
+| Rejection at the worst final code, band edges | 46.94 (slow, 12.5 GHz) | 51.07 to 54.24 | 57.12 | dB | model | at least 45 |
+| Mid-scale rejection, model against transistors | | 0.57 to 0.58 | | dB | model and extracted | at most 3 |
 | Logic bench failures, unknown outputs after reset | | 0, 0 | | | Icarus | 0 |
 | Setup and hold slack of the routed SAR, 5 % derate | | 0.200, 0.180 | | ns | OpenROAD, slow and fast | at least 0 |
 | Routing and DRC violations of the routed SAR | | 0 | | | OpenROAD | 0 |
@@ -99,8 +101,8 @@ comes from the flat reference; with the former PTAT unit the search ended 5 code
 
 | Row | Min | Typ | Max | Unit | Source | Aim |
 |---|---|---|---|---|---|---|
-| Rejection after calibration | 50.09 (slow, 12.5 GHz) | 54.12 to 55.62 | 58.18 | dB | extracted | 52, missed at slow 12.5 GHz and fast 10.5 GHz |
-| Rejection held across a 60 C step without recalibration | 57.64 (fast) | 58.02 | 58.02 | dB | model | 45, met |
+| Rejection after calibration | 49.75 (slow, 12.5 GHz) | 53.94 to 56.05 | 58.44 | dB | extracted | 52, missed at slow 12.5 GHz and fast 10.5 GHz |
+| Rejection held across a 60 C step without recalibration, band edges | 49.78 (slow, 12.5 GHz) | 53.23 to 56.41 | 58.72 | dB | model | 45, met |
 
 For the temperature step the model calibrates at the corner's temperature and then holds the code
 while the parameters are taken 60 C away (-33 C from tt, 20 C from slow, 45 C from fast).
@@ -108,7 +110,8 @@ while the parameters are taken 60 C away (-33 C from tt, 20 C from slow, 45 C fr
 ## Curves
 
 The curves are drawn by `tools/datasheet_plots.py` (`make datasheet-plots`) from the sign-off
-report of the clean-clone .ci/run of commit 3d7839f (24 December 2026), before the DAC unit moved to the flat reference, except the curve against input power, which comes from `make gain-sweep`. They have not been redrawn from the run of 8e4839d, whose figures at tt are within 0.01 dB of these and whose corners are in the table above.
+report of the clean-clone .ci/run of commit 574ab08 (25 December 2026), with its three model runs that
+had no input frequency left out, except the curve against input power, which comes from `make gain-sweep`.
 The input frequencies are those of the sign-off rows (10.5, 11.5 and 12.5 GHz), so each curve has
 three points a corner. A finer frequency sweep has not been run.
 
@@ -127,7 +130,7 @@ three points a corner. A finer frequency sweep has not been run.
 `make gain-sweep` runs the core with its harness at tt, 11.5 GHz, on code 45 (the whole circuit's
 final code there), for 10 ns at each input power, and reads the last 2 ns. These are short core
 runs on the extracted core, not whole-circuit runs, so their -3 dBm gain differs slightly from the
-whole bench's. It was run on commit af121dd, with the former PTAT DAC unit, which carried about the same current at tt.
+whole bench's. It was run on commit af121dd, with the former PTAT DAC unit and the buffer's former 3 ohm degeneration, and has not been rerun since; the whole bench's gain at tt, 11.5 GHz has since fallen from -3.8 to -4.66 dB.
 
 | Input power (dBm) | -9 | -6 | -3 | 0 | 3 |
 |---|---|---|---|---|---|
@@ -142,6 +145,6 @@ the gain falls by close to 1 dB for every dB below -3 dBm.
 ## Drawn core
 
 The RF core (pair with its sense resistor, DAC array and detector) is drawn from the PDK's
-PCells by `layout/wacod_rfcore.py`. In the clean-clone .ci/run of commit 8e4839d (24 December 2026) it had zero DRC errors and an LVS match.
+PCells by `layout/wacod_rfcore.py`. In the clean-clone .ci/run of commit 574ab08 (25 December 2026) it had zero DRC errors and an LVS match.
 
 ![RF core layout](wacod_rfcore.png)
