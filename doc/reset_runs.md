@@ -49,7 +49,9 @@ code 32 through the mid-scale window (10 to 14 ns).
 The comparator's `valid` was delayed while these runs were made, so each row names the comparator
 netlist that it read, told apart by its md5 sum in the run's log. The positive late clock run was
 repeated on a later netlist and read the same figures to 0.001 dB. The negative late clock and the
-short reset runs read the comparator as it stands.
+short reset runs read the comparator of commit fc21ab8. None of these runs has been repeated on the
+comparator of commit 574ab08, whose stage-2 storage nodes start from the operating point through
+bleeders at the x2cm level instead of an `.ic` at 0.375 of the supply.
 
 The positive late clock run was made once more with `make reset-runs` on commit 26fee30, whose whole
 bench keeps only the nodes that it measures, and read the same code, clocks and figures.
