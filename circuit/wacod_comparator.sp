@@ -111,6 +111,8 @@ xkln ln azl vcm vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xmt t lckb vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8 as=10.92p ad=9.12p ps=63.64u pd=51.04u mm_ok={mismatch}
 
 * Pairs are split into separate devices: the kit draws one length and width error per instance.
+* Split so, the latch alone reads 1.36 mV sigma at its input at ff, 1.08 V, 105 C against 3.05 mV;
+* twice every area gave no less at fast, from more kickback into the stage-2 storage.
 
 * INPUT PAIR
 xma0 xa lp t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch} ; 16 a side, 32 um2
@@ -147,6 +149,7 @@ xmb14 xb ln t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 xmb15 xb ln t vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u mm_ok={mismatch}
 
 * PMOS CROSS PAIR
+* the former 8u/0.26u device, split in four
 xmxa0 oa ob xa vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok={mismatch} ; 4 a side
 xmxa1 oa ob xa vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok={mismatch}
 xmxa2 oa ob xa vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok={mismatch}
@@ -157,6 +160,7 @@ xmxb2 ob oa xb vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 xmxb3 ob oa xb vdd sg13_lv_pmos w=2u l=0.26u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u mm_ok={mismatch}
 
 * NMOS CROSS PAIR
+* twice the former 4u/0.5u, the largest share of the offset; 16 devices or 1u/1u gave no less
 xmna0 oa ob vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch} ; 8 a side
 xmna1 oa ob vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch}
 xmna2 oa ob vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u mm_ok={mismatch}
