@@ -308,3 +308,8 @@ schematic bias, comparator and buffer.
      - serious
      - rhigh stage-1 loads, stage 2 at a replica level, split latch pairs; fast 0.129 mV, pending
      - ``comparator`` bench, comparator_offset, comparator_decisions
+   * - The comparator offset row was said to be unrun under mismatch at ff_passives_wcs; it fails
+       there too
+     - serious
+     - none in this round; the row stays listed as unmet
+     - ``signoff/pending`` (comparator_offset, crossings), ``doc/crossings.md`` (Misses)

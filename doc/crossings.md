@@ -61,7 +61,7 @@ no wrong decision at +-0.1 mV, and no run left a trial undecided.
   crossing, comparator of commit 574ab08; `signoff/pending`, comparator_offset). Nominal,
   its total gain there is 37 with 238 mV across the stage-1 pair.
 - At ff_passives_wcs the stage-1 rhigh loads at wcs leave the pair 129 mV nominal, the least of
-  any corner, with a total gain of 48. Mismatch has not been run there.
+  any corner, with a total gain of 48. The comparator offset row fails there under mismatch too.
 
 The collector peak holds at every crossing, with 5 mV to spare at ff_cold_high, 12.5 GHz
 (1.513 V in the run of commit d19fdc2), and calibration gains at least 6.54 dB over mid-scale.
