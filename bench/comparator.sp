@@ -146,6 +146,9 @@ let timing[6] = drain2
 * search halves the bracket to under 4 uV. A trial within a few uV of the threshold can leave
 * the latch undecided. comp then holds the last decision, which is right to the resolution of
 * the search, so a few such trials are allowed.
+* A search trial reads only the decision, so its step may grow to 100 ps between the clock's
+* edges: at slow and fast and on five mismatch samples it found the same offsets as steps of
+* at most 20 ps, in 40 % less time. The two trials above keep 20 ps for their timing.
 if high[1] and (high[0] eq 0)
   let lo = -0.1m
   let hi = 0.1m
@@ -161,7 +164,7 @@ while hi - lo > 4u
   let mid = (lo + hi) / 2
   alterparam vid = $&mid
   reset
-  tran 20p 30n
+  tran 20p 30n 0 100p
   let last = length(v(comp)) - 1
   if v(valid)[last] < 0.6
     let undecided = undecided + 1

@@ -22,6 +22,12 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
+* INTEGRATION
+* The trapezoidal rule, trtol 1 and internal steps of at most 2 ps, as in the core runs
+* (tools/core_runs.py, INTEGRATION). linearize puts the points on tran's 1 ps grid; between
+* steps of 2 ps it reads a phasor at fin about 0.2 % low, alike in every probe.
+.option method=trap trtol=1
+
 xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_core
 
 .control
@@ -30,7 +36,7 @@ save v(xcore.xrf.sense) v(xcore.xrf.g_p) v(xcore.xrf.g_n) v(xcore.xrf.rin_p) v(x
 
 * linearize steps at the 1 ps of tran: code 24 is read over 20 to 24 ns (index 20000 to 23999),
 * code 40 over 46 to 50 ns, 22 ns after the change, and the step response from 24 ns
-tran 1p 50n 0
+tran 1p 50n 0 2p
 linearize v(xcore.xrf.sense) v(xcore.xrf.g_p) v(xcore.xrf.g_n) v(xcore.xrf.rin_p) v(xcore.xrf.rin_n) v(xcore.det_p) v(xcore.det_n) v(rf_p) v(rf_n)
 let sense = v(xcore.xrf.sense)
 let lo = v(xcore.xrf.g_p) - v(xcore.xrf.g_n)

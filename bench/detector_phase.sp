@@ -21,6 +21,12 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
+* INTEGRATION
+* The trapezoidal rule, trtol 1 and internal steps of at most 2 ps, as in the core runs
+* (tools/core_runs.py, INTEGRATION). linearize puts the points on tran's 1 ps grid; between
+* steps of 2 ps it reads a phasor at fin about 0.2 % low, alike in every probe.
+.option method=trap trtol=1
+
 xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_core
 
 .control
@@ -30,7 +36,7 @@ set num_threads=1
 save v(xcore.xrf.g_p) v(xcore.xrf.g_n) v(xcore.xrf.rin_p) v(xcore.xrf.rin_n)
 
 * CODE 24
-tran 1p 6n 4n
+tran 1p 6n 4n 2p
 linearize v(xcore.xrf.g_p) v(xcore.xrf.g_n) v(xcore.xrf.rin_p) v(xcore.xrf.rin_n)
 let lo = v(xcore.xrf.g_p) - v(xcore.xrf.g_n)
 let ring = v(xcore.xrf.rin_p) - v(xcore.xrf.rin_n)
@@ -40,7 +46,7 @@ wrdata rin_24.txt ring
 * CODE 40
 alter vc5 dc = $&supply
 alter vc4 dc = 0
-tran 1p 6n 4n
+tran 1p 6n 4n 2p
 linearize v(xcore.xrf.g_p) v(xcore.xrf.g_n) v(xcore.xrf.rin_p) v(xcore.xrf.rin_n)
 let lo = v(xcore.xrf.g_p) - v(xcore.xrf.g_n)
 let ring = v(xcore.xrf.rin_p) - v(xcore.xrf.rin_n)

@@ -35,9 +35,11 @@ def main(argv=None):
         name = f"floor_{code}"
         jobs.append((name, core_runs.core_deck(name, code, fin, vdd, header, netlist, STOP_NS,
                                                phase_deg=options.phase_deg, probes=core_figures.FLOOR_PROBES,
-                                               reltol=RELTOL, method=METHOD, step_ps=STEP_PS),
+                                               reltol=RELTOL, method=METHOD, step_ps=STEP_PS,
+                                               max_step_ps=STEP_PS, trtol=None),
                      core_figures.FLOOR_PROBES))
-    runs = core_runs.run_many(jobs, folder)
+    # The sign-off reaches this bench last, with most cores idle, so its five runs go at once.
+    runs = core_runs.run_many(jobs, folder, workers=len(jobs))
 
     results = core_figures.floor_figures({code: runs[f"floor_{code}"] for code in core_figures.SEARCH_CODES}, fin)
     midscale = core_figures.midscale_rejection_db(runs[f"floor_{MIDSCALE}"], fin)

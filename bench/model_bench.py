@@ -184,10 +184,12 @@ vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclk clksrc clk 50
 vrst rst_n 0 0
 xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
+* integrated as the whole bench does
+.option method=trap
 .control
 set num_threads=1
 save v(out)
-tran 1p {WHOLE_STOP_NS}n {WHOLE_STOP_NS - READ_NS}n
+tran 1p {WHOLE_STOP_NS}n {WHOLE_STOP_NS - READ_NS}n {core_runs.MAX_STEP_PS:g}p
 wrdata {name}_out.txt v(out)
 .endc
 .end

@@ -6,6 +6,11 @@ WACOD whole circuit: start-up search, then rejection and gain
 
 vdd vdd 0 {vdd}
 
+* INTEGRATION
+* The trapezoidal rule with internal steps of at most 2 ps, tran's fourth argument; the
+* co-simulation holds trtol at 1. The core runs use the same (tools/core_runs.py, INTEGRATION).
+.option method=trap
+
 * CALIBRATION CLOCK AND RESET
 * Rising edges at clock_delay + k*20 ns. Reset is released at 2 ns, so the edge at 5 ns only
 * auto-zeroes the comparator on mid-scale and the edges at 25 to 125 ns decide bits 5 to 0.
@@ -26,7 +31,7 @@ set num_threads=1
 * Only the measured nodes are kept: every vector of the extracted core at 140k points takes
 * 1.6 GB a run, and ten of these run at once in the sign-off.
 save v(vdd) v(out) v(tank) v(bc) v(done) v(rst_n) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
-tran 1p $&stop 0
+tran 1p $&stop 0 2p
 
 * FIGURES FROM THE DECK
 let settled = stop - 2n
@@ -54,30 +59,34 @@ echo "supply_ma = $&supply_ma"
 echo "collector_peak_v = $&collector_peak_v"
 
 * OUTPUT WINDOWS FOR THE POST SCRIPT
-* linearize steps at the 1 ps of tran: 10-14 ns (reset, mid-scale) and the last 4 ns (after done)
-linearize v(out) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
-let cal_first = floor(stop/1p + 0.5) - 4000
-let cal_last = cal_first + 3999
-let tmid = time[10000,13999]
-let vmid = v(out)[10000,13999]
+* The simulator's own time points over 10-14 ns (reset, mid-scale) and the last 4 ns (after
+* done). The steps are uneven, so each window is cut by time, and the post script resamples it
+* with cubics: linear interpolation onto tran's 1 ps grid read the gain 0.06 dB lower.
+* (time lt t) is 1 at each point before t, so its mean times the length counts those points.
+let mid_first = floor(mean(time lt 10n) * length(time) + 0.5)
+let mid_last = floor(mean(time le 14n) * length(time) + 0.5) - 1
+let cal_first = floor(mean(time lt tail_start) * length(time) + 0.5)
+let cal_last = length(time) - 1
+let tmid = time[mid_first,mid_last]
+let vmid = v(out)[mid_first,mid_last]
 let tcal = time[cal_first,cal_last]
 let vcal = v(out)[cal_first,cal_last]
 
 * the mid-scale window must see code 32 throughout, or its rejection is of another code
 let window_code = 32*(v(c5) gt 0.5) + 16*(v(c4) gt 0.5) + 8*(v(c3) gt 0.5) + 4*(v(c2) gt 0.5) + 2*(v(c1) gt 0.5) + (v(c0) gt 0.5)
-let midscale_code_min = vecmin(window_code[10000,13999])
-let midscale_code_max = vecmax(window_code[10000,13999])
+let midscale_code_min = vecmin(window_code[mid_first,mid_last])
+let midscale_code_max = vecmax(window_code[mid_first,mid_last])
 echo "midscale_code_min = $&midscale_code_min"
 echo "midscale_code_max = $&midscale_code_max"
 
 setplot new
-let time_mid = tran2.tmid
-let out_mid = tran2.vmid
+let time_mid = tran1.tmid
+let out_mid = tran1.vmid
 setscale time_mid
 wrdata out_mid.txt out_mid
 setplot new
-let time_cal = tran2.tcal
-let out_cal = tran2.vcal
+let time_cal = tran1.tcal
+let out_cal = tran1.vcal
 setscale time_cal
 wrdata out_cal.txt out_cal
 .endc

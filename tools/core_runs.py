@@ -57,12 +57,28 @@ def code_sources(code, vdd, change=None):
     return "\n".join(lines)
 
 
+# INTEGRATION
+# The core runs use the trapezoidal rule, trtol 1 and internal steps of at most 2 ps (tran's
+# fourth argument), as the whole bench does. Gear, which the corner header sets, damps what it
+# integrates, the more the longer its step: with trtol 7 and steps up to 4 ps it read a whole
+# run's conversion gain at tt, 11.5 GHz 4.1 dB under the same run held to 1 ps. Against gear at
+# 1 ps, the trapezoidal rule at 2 ps gave that run's rejection, mid-scale rejection and gain
+# within 0.1 dB and the same final code in 60 % of the CPU time, and the model bench at tt,
+# 10.5 GHz every figure within 0.11 dB and the same codes in 65 %. Steps of up to 3 ps saved no
+# more, and trtol 7 ended the whole run on a timestep too small at an HBT of the detector just
+# after the first decision.
+METHOD = "trap"
+MAX_STEP_PS = 2.0
+TRTOL = 1
+
+
 def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_deg=2.0,
               clocked=False, probes=("out", "sense", "det", "lo"), start_ns=None, change=None,
-              reltol=None, method=None, step_ps=1.0):
+              reltol=None, method=METHOD, step_ps=1.0, max_step_ps=MAX_STEP_PS, trtol=TRTOL):
     """A plain deck of wacod_core with the bench's balun, coils and load at a fixed code.
 
-    reltol and method, when given, override the corner header's: a later .option wins."""
+    reltol, method and trtol, when given, override the corner header's: a later .option wins.
+    step_ps is tran's print step and max_step_ps its largest internal one."""
     if clocked:
         clock = f"vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)"
     else:
@@ -75,6 +91,7 @@ def core_deck(name, code, fin, vdd, header, netlist, stop_ns, amp_db=1.0, phase_
     start = stop_ns - WINDOW_NS if start_ns is None else start_ns
     overrides = [f"reltol={reltol:g}"] if reltol is not None else []
     overrides += [f"method={method}"] if method is not None else []
+    overrides += [f"trtol={trtol:g}"] if trtol is not None else []
     tolerance = f".option {' '.join(overrides)}\n" if overrides else ""
     return f"""{name}
 .include {header}
@@ -90,7 +107,7 @@ xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_co
 .control
 set num_threads=1
 save {" ".join(kept)}
-tran {step_ps:g}p {stop_ns}n {start}n
+tran {step_ps:g}p {stop_ns}n {start}n {max_step_ps:g}p
 {chr(10).join(saves)}
 .endc
 .end

@@ -206,6 +206,32 @@ the schematic of commit ef29a3e gave the same final code at tt (11.5 GHz), slow 
 CPU time fell to 56 and 59 % at slow and fast. The gain at slow moved 0.02 dB more than the 0.2 dB
 that we allowed, and we kept the setting for its time.
 
+The RF decks (whole, detector, the drawn core's phase deck and every core run of the command
+benches but the floor's) override the method with the trapezoidal rule, trtol 1 and internal steps
+of at most 2 ps; gear held to tran's 1 ps damped 2 fin. On the extracted core, against the decks of
+commit bd4f9ca, this moved each figure that a row judges by at most 0.11 dB, 0.003 deg of drive
+phase and 1 % of the detector's step, with the same final and search codes; the sign bench's
+quadrature residual at the output, which no row judges, moved 2.6 %:
+
+| Run (extracted core) | Figures, gear at 1 ps | Trapezoidal rule at 2 ps | CPU time |
+|---|---|---|---|
+| whole, tt, 11.5 GHz | rejection 58.79, mid-scale 51.26, gain -4.66 dB, code 45 | 58.83, 51.24, -4.57 dB, code 45 | 60 % |
+| whole, slow, 12.5 GHz | 49.75, 37.98, -9.73 dB, code 47 | 49.81, 38.04, -9.67 dB, code 47 | |
+| whole, fast, 10.5 GHz | 51.96, 39.32, -7.26 dB, code 44 | 52.05, 39.32, -7.21 dB, code 44 | |
+| model, tt, 10.5 GHz | worst rejection 54.24, agreement 0.58 dB, final code 44 | 54.28, 0.59 dB, the same trial and final codes | 65 % |
+| sign, tt | margin 0.310 mV, detector step 0.1053 mV, best code 44 | 0.308 mV, 0.1053 mV, 44 | 69 % |
+| detector, tt, 10.5 GHz | phase 3.466 deg, 0.1101 mV a step, settling 19.41 ns | 3.463 deg, 0.1102 mV, 19.41 ns | 67 % |
+| dac, tt | range 2.2363 dB | 2.2361 dB | |
+| drawn core's phase deck, tt, 10.5 GHz | 3.341 deg | 3.345 deg | |
+
+The trapezoidal rule held to 1 ps read that tt whole run at 58.80, 51.49 and -4.47 dB, so gear at
+1 ps had read the gain 0.19 dB low and the rule at 2 ps 0.10 dB. Gear with steps up to 4 ps read
+it 4.1 dB low; trtol 7 with 2 ps ended the whole run on a timestep too small. The comparator's
+offset search lets its step grow to 100 ps (`bench/comparator.sp`). Runs: `signoff sim` on the
+working tree after commit bd4f9ca; the gear figures of the whole, dac and phase decks are those of
+the sign-off of commit bd4f9ca, and the detector's gear run is its deck run by hand, since it passed
+its 10 minutes there.
+
 The `.ci/run` named under Results took 50 min 33 s on 8 cores and 358 CPU-minutes, of which 8 s
 went to the tests and the rest mostly to the two `signoff run` commands, which run side by side. In
 the whole-circuit configuration its spec rows took 2753 s and the reruns of its four faults 256 s.
