@@ -147,8 +147,9 @@ let timing[6] = drain2
 * the latch undecided. comp then holds the last decision, which is right to the resolution of
 * the search, so a few such trials are allowed.
 * A search trial reads only the decision, so its step may grow to 100 ps between the clock's
-* edges: at slow and fast and on five mismatch samples it found the same offsets as steps of
-* at most 20 ps, in 40 % less time. The two trials above keep 20 ps for their timing.
+* edges. Against steps of at most 20 ps it kept the offset at tt, slow and fast and in 71 of the
+* 90 mismatch samples, moved 18 by one step of the search (3.1 uV) and one by two, and took about
+* 40 % less time. The two trials above keep 20 ps for their timing.
 if high[1] and (high[0] eq 0)
   let lo = -0.1m
   let hi = 0.1m

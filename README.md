@@ -55,38 +55,36 @@ the load coil, 25 pH to the trap), which the extraction does not see.
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit 574ab08 on a clean clone, on 25 December
-2026 (50 min 33 s on 8 cores). `signoff/wacod.toml` simulates the
+Every figure below comes from the `.ci/run` of commit e8e3cfd on a clean clone, on 26 December
+2026 (80 min 14 s on 8 cores that take 2.4 times the CPU time of those of the earlier runs). `signoff/wacod.toml` simulates the
 extracted netlist of `wacod_rfcore` (pair, DAC and detector, capacitance extraction) with the
 schematics of the bias, comparator and buffer beside it, at the corners of the specification. The
 table is the one that signoff wrote (`build/signoff/wacod/spec/table.md`). signoff's own status
 words say "on the schematic" for every mixed netlist, so they are replaced here by what was
-simulated. `signoff/wacod_rfcore.toml` ended SIGNOFF PASS. `signoff/wacod.toml` ended SIGNOFF FAIL
-on two rows: the comparator offset at fast, which stands in `signoff/pending`, and
-search_rejection, which ran the model with no input frequency and gave no value (mended in commit
-9d0fc8a; the same run's band-edge model runs printed its figure). 288 tests passed and the five
-planted faults were caught. The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
+simulated. `signoff/wacod_rfcore.toml` ended SIGNOFF PASS. `signoff/wacod.toml` ended SIGNOFF OPEN:
+its one failed row, the comparator offset at fast, stands in `signoff/pending`. 288 tests passed
+and the five planted faults were caught. The comparator bench holds only the bias and the comparator, behind a fixed 560 ohm
 and 2.8 pF that stand for the detector, so its offset and lead rows stay schematic figures. The
 model rows come from `model/wacod_model.py` with parameters from short runs of the extracted core
 at each corner. `doc/datasheet.md` gives the same figures by parameter, with the curves.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.794 | dB | tt fin=11500000000.0 | 58.794 | 58.794 | met, extracted core |
-| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.675 | dB | tt fin=11500000000.0 sample 3 | 58.675 | 59.995 | met, extracted core |
-| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.755 | dB | slow fin=12500000000.0 | 49.755 | 58.437 | met, extracted core |
-| Rejection gained by calibration over the mid-scale code, band edges and centre | at least 6 | 7.5366 | dB | tt fin=11500000000.0 | 7.5366 | 12.639 | met, extracted core |
-| Conversion gain at -3 dBm input | at least -10 | -9.7306 | dB | slow fin=12500000000.0 | -9.7306 | -4.9401 | met, extracted core |
-| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | -0.12886 | mV | fast, 3sigma of 30 samples | -0.12886 | 0.1224 | missed on the schematic (bias and comparator alone) |
+| Whole circuit at 11.5 GHz: rejection after start-up calibration, typical | at least 45 | 58.835 | dB | tt fin=11500000000.0 | 58.835 | 58.835 | met, extracted core |
+| Whole circuit at 11.5 GHz: rejection after calibration under mismatch | at least 45 | 58.638 | dB | tt fin=11500000000.0 sample 3 | 58.638 | 59.89 | met, extracted core |
+| Fundamental rejection at the output after calibration, band edges, every corner (main function) | at least 45 | 49.815 | dB | slow fin=12500000000.0 | 49.815 | 58.488 | met, extracted core |
+| Rejection gained by calibration over the mid-scale code, band edges and centre | at least 6 | 7.5259 | dB | slow fin=10500000000.0 | 7.5259 | 12.737 | met, extracted core |
+| Conversion gain at -3 dBm input | at least -10 | -9.6651 | dB | slow fin=12500000000.0 | -9.6651 | -4.8629 | met, extracted core |
+| Comparator offset after auto-zero, at the detector output, mean and 3 sigma | at least -0.1, at most 0.1 | -0.13104 | mV | fast, 3sigma of 30 samples | -0.13104 | 0.12541 | missed on the schematic (bias and comparator alone) |
 | Wrong sign decisions four steps either side of the best code | at most 0 | 0 |  | tt | 0 | 0 | met, extracted core |
 | Distance of the search's final code from the best code, worst over offset signs, noise and the null's place within a step, band edges, model | at most 4 | 4 | LSB | tt fin=12500000000.0 | 3 | 4 | met, model with parameters from the extracted core |
 | Calibration clocks until the search ends, band edges, model | at most 8 | 7 |  | tt fin=10500000000.0 | 7 | 7 | met, model with parameters from the extracted core |
-| Supply current at typical | at most 12 | 10.453 | mA | tt fin=11500000000.0 | 10.453 | 10.453 | met, extracted core |
-| Model against transistors, mid-scale rejection predicted from block parameters, band edges | at most 3 | 0.5841 | dB | tt fin=10500000000.0 | 0.5668 | 0.5841 | met, model with parameters from the extracted core |
-| Peak voltage at the pair's collectors | at most 1.5 | 1.4079 | V | fast fin=12500000000.0 | 1.1232 | 1.4079 | met, extracted core |
-| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.875 | dB | slow | 1.875 | 2.5597 | met, extracted core |
-| Detector drive against the residual's amplitude axis | at most 10 | 4.4772 | deg | fast fin=10500000000.0 | 1.1641 | 4.4772 | met, extracted core |
-| Detector output per DAC step at typical | at least 0.1 | 0.1019 | mV | tt fin=12500000000.0 | 0.1019 | 0.1101 | met, extracted core |
+| Supply current at typical | at most 12 | 10.456 | mA | tt fin=11500000000.0 | 10.456 | 10.456 | met, extracted core |
+| Model against transistors, mid-scale rejection predicted from block parameters, band edges | at most 3 | 0.5867 | dB | tt fin=10500000000.0 | 0.5618 | 0.5867 | met, model with parameters from the extracted core |
+| Peak voltage at the pair's collectors | at most 1.5 | 1.4093 | V | fast fin=12500000000.0 | 1.1236 | 1.4093 | met, extracted core |
+| Input amplitude imbalance that the end codes null, smaller side | at least 1.5 | 1.8749 | dB | slow | 1.8749 | 2.5587 | met, extracted core |
+| Detector drive against the residual's amplitude axis | at most 10 | 4.4935 | deg | fast fin=10500000000.0 | 1.1292 | 4.4935 | met, extracted core |
+| Detector output per DAC step at typical | at least 0.1 | 0.1019 | mV | tt fin=12500000000.0 | 0.1019 | 0.1102 | met, extracted core |
 | Mean pair current with the -3 dBm drive switched on after a 10 us supply ramp | at least 0.5 | 1.4321 | mA | tt | 1.4321 | 1.5596 | met, extracted core |
 | Time from the end of the supply ramp until the bias reference stays within 5% of its final value | at most 1000 | 0 | ns | tt | 0 | 0 | met, extracted core |
 | Failures of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met in Icarus |
@@ -94,33 +92,33 @@ at each corner. `doc/datasheet.md` gives the same figures by parameter, with the
 | Worst setup slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.2001 | ns | tt | 0.2001 | 0.2001 | met, routed by OpenROAD |
 | Worst hold slack of the routed logic, slow and fast, 5% derate | at least 0 | 0.1796 | ns | tt | 0.1796 | 0.1796 | met, routed by OpenROAD |
 | Routing and DRC violations of the routed logic | at most 0 | 0 |  | tt | 0 | 0 | met, routed by OpenROAD |
-| Rejection after calibration, stretch | at least 52 | 49.755 | dB | slow fin=12500000000.0 | 49.755 | 58.437 | missed, extracted core (stretch) |
-| Rejection held across a 60 C step without recalibration, band edges, model | at least 45 | 49.776 | dB | slow fin=12500000000.0 | 49.776 | 58.719 | met, model with parameters from the extracted core (stretch) |
-| Rejection at the mid-scale code | no limit | 45.044 | dB | tt fin=10500000000.0 | 37.985 | 50.864 | measured, extracted core (stretch) |
-| Third-harmonic rejection after calibration | no limit | 36.211 | dB | tt fin=10500000000.0 | 33.242 | 38.174 | measured, extracted core (stretch) |
+| Rejection after calibration, stretch | at least 52 | 49.815 | dB | slow fin=12500000000.0 | 49.815 | 58.488 | missed, extracted core (stretch) |
+| Rejection held across a 60 C step without recalibration, band edges, model | at least 45 | 49.937 | dB | slow fin=12500000000.0 | 49.937 | 58.782 | met, model with parameters from the extracted core (stretch) |
+| Rejection at the mid-scale code | no limit | 45.099 | dB | tt fin=10500000000.0 | 38.043 | 50.962 | measured, extracted core (stretch) |
+| Third-harmonic rejection after calibration | no limit | 36.209 | dB | tt fin=10500000000.0 | 33.223 | 38.184 | measured, extracted core (stretch) |
 | Lead of comp over valid at the comparator, worse decision direction | at least 0.5 | 0.69583 | ns | fast | 0.69583 | 1.3938 | met on the schematic (bias and comparator alone) |
 | Wrong comparator decisions at +-0.1 mV on the detector output, under mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic (bias and comparator alone) |
 | Rejection gained over the mid-scale code at the best code, 11.5 GHz, fixed-code runs at reltol 1e-4 | at least 6 | 7.1042 | dB | tt fin=11500000000.0 | 7.1042 | 7.1042 | met, extracted core |
-| Rejection at the search's worst final code over offset signs and noise, model | at least 45 |  | dB |  |  |  | not measured: the row ran the model with no input frequency (mended in commit 9d0fc8a); the band-edge model runs of this run printed 46.94 dB at slow, 12.5 GHz and 49.15 to 57.12 dB elsewhere |
+| Rejection at the search's worst final code over offset signs and noise, model | at least 45 | 47.061 | dB | slow fin=12500000000.0 | 47.061 | 57.157 | met, model with parameters from the extracted core |
 
 
 The whole bench releases reset at 2 ns, before its first clock edge, so the edge at 5 ns only
 auto-zeroes the comparator on mid-scale, the edges at 25 to 125 ns decide bits 5 to 0, and the run
 still ends at 140 ns with the mid-scale window (10 to 14 ns) on code 32 throughout. At tt and
 11.5 GHz the search ends at code 45 after 7 clocks (one auto-zero and six decisions) with 58.8 dB of
-rejection, from 51.3 dB at mid-scale, and 10.45 mA from the supply. `comp` leads `valid` by 0.70 ns
+rejection, from 51.2 dB at mid-scale, and 10.46 mA from the supply. `comp` leads `valid` by 0.70 ns
 at fast, 0.91 ns at tt and 1.39 ns at slow. The start-up bench finds every reference within 5 % of
-its final value by the end of a 10 us supply ramp at every corner. Improvement is at least 7.54 dB,
-at tt, 11.5 GHz, where the trap leaves the least in-phase residual at mid-scale; the floor bench's
-fixed-code runs at reltol 1e-4 give 7.10 dB there. The sign bench of the same run found the best
+its final value by the end of a 10 us supply ramp at every corner. Improvement is at least 7.53 dB,
+at slow, 10.5 GHz, and 7.60 dB at tt, 11.5 GHz, where the trap leaves the least in-phase residual
+at mid-scale; the floor bench's fixed-code runs at reltol 1e-4 give 7.10 dB there. The sign bench of the same run found the best
 code from the output phasors at 44 (tt), 48 (slow) and 43 (fast), and printed the detector and
 preamp noise (a .noise estimate, since ngspice devices are silent in transient) as 73.4, 70.4 and
-87.7 uV rms, which is 2.09, 2.50 and 2.18 steps at 3 sigma against a margin of 2.94, 2.97 and
+87.7 uV rms, which is 2.09, 2.51 and 2.18 steps at 3 sigma against a margin of 2.93, 3.00 and
 3.23 steps four codes from the best one. The detector bench gives 0.102 to 0.110 mV a step at tt,
-0.083 to 0.090 at slow and 0.115 to 0.125 at fast, with a feedthrough offset of -0.61 to -0.66,
--1.19 to -1.24 and -0.26 to -0.31 steps, and reads the balun at the core's pins as 0.98 to 1.00 dB
+0.083 to 0.090 at slow and 0.115 to 0.126 at fast, with a feedthrough offset of -0.62 to -0.66,
+-1.22 to -1.25 and -0.27 to -0.31 steps, and reads the balun at the core's pins as 0.98 to 1.00 dB
 and 2.36 to 2.50 deg. The DAC unit comes from the flat reference, so the residual per step at the
-sense node is 0.176 to 0.177, 0.226 to 0.229 and 0.273 to 0.278 mV at slow, tt and fast.
+sense node is 0.174 to 0.177, 0.226 to 0.229 and 0.273 to 0.278 mV at slow, tt and fast.
 
 The model bench takes the sense node's fundamental at mid-scale and with each bit flipped, one
 device's fundamental (from the balun's phase error reversed), the detector's gain, lead and
@@ -130,8 +128,8 @@ both band edges. Its nominal search ends on codes 44 and 45 at tt, 46 at slow an
 (10.5 and 12.5 GHz). Over both offset signs and 3 sigma of noise it ends at most 4, 4 and 3 codes
 from its best code (45 and 46, 48, 44), and 2, 3 and 2 codes without the noise, so the search row
 is met with no code to spare at slow and at tt, 12.5 GHz. The rejection at the worst final code is
-at least 46.94 dB, at slow, 12.5 GHz. At tt the model's mid-scale rejection is 45.35 and 42.91 dB
-against 44.76 and 42.34 dB for the whole circuit held at mid-scale. The logic bench found no
+at least 47.06 dB, at slow, 12.5 GHz. At tt the model's mid-scale rejection is 45.39 and 43.02 dB
+against 44.80 and 42.46 dB for the whole circuit held at mid-scale. The logic bench found no
 failure over the 64 null codes, the reset test no unknown output, and the SAR routed by the PDK's
 stock OpenROAD flow has 0.200 ns of setup and 0.180 ns of hold slack over the slow and fast corners
 with a 5 % derate, with no routing or DRC violation. The constraints let `comp` arrive as late as
@@ -227,43 +225,53 @@ quadrature residual at the output, which no row judges, moved 2.6 %:
 The trapezoidal rule held to 1 ps read that tt whole run at 58.80, 51.49 and -4.47 dB, so gear at
 1 ps had read the gain 0.19 dB low and the rule at 2 ps 0.10 dB. Gear with steps up to 4 ps read
 it 4.1 dB low; trtol 7 with 2 ps ended the whole run on a timestep too small. The comparator's
-offset search lets its step grow to 100 ps (`bench/comparator.sp`). Runs: `signoff sim` on the
-working tree after commit bd4f9ca; the gear figures of the whole, dac and phase decks are those of
-the sign-off of commit bd4f9ca, and the detector's gear run is its deck run by hand, since it passed
-its 10 minutes there.
+offset search lets its step grow to 100 ps (`bench/comparator.sp`): in the run named under Results
+71 of its 90 mismatch samples and its three corners kept the offsets of the run of commit bd4f9ca,
+18 moved by one step of the search (3.1 uV) and one by two, and the 3 sigma figures at fast went
+from -0.129 and +0.122 mV to -0.131 and +0.125 mV. Runs: `signoff sim` on the
+working tree after commit bd4f9ca, but for the tt whole runs and the detector's gear run, which are
+the sign-off's decks of commit bd4f9ca run by hand in ngspice (the detector's had passed its
+10 minutes in `signoff sim`); the other gear figures of the whole, dac and phase decks are those of
+the sign-off of commit bd4f9ca.
 
-The `.ci/run` named under Results took 50 min 33 s on 8 cores and 358 CPU-minutes, of which 8 s
+The `.ci/run` named under Results took 80 min 14 s on 8 cores and 602 CPU-minutes, of which 18 s
 went to the tests and the rest mostly to the two `signoff run` commands, which run side by side. In
-the whole-circuit configuration its spec rows took 2753 s and the reruns of its four faults 256 s.
-Wall time of each bench run, with every core busy:
+the whole-circuit configuration its spec rows took 4293 s and the reruns of its four faults 472 s.
+Wall time of each bench run, with every core busy (two or three core decks a command bench, so
+more than 16 simulations shared the 8 cores while the model and sign benches ran):
 
 | Bench | Runs | Wall time a run |
 |---|---|---|
-| whole | 9 corners and frequencies, 3 mismatch samples | 11 to 14 min |
-| sign (two core decks at a time) | 3 | 10 to 11 min |
-| model (two core decks at a time) | 6 (band edges) | 5 to 9 min |
-| floor (two core decks at a time) | 1 | 6 min |
-| dac (two core decks at a time) | 3 | 2 min |
-| detector | 6 | 4.5 to 5 min |
-| startup (20 ns of drive) | 3 | 1.5 min |
-| comparator | 30 samples and 3 corners | 36 to 42 s |
-| flow | 1 | 1.5 min |
+| whole | 9 corners and frequencies, 3 mismatch samples | 16 to 22 min |
+| sign (two core decks at a time) | 3 | 16 to 18 min |
+| model (two core decks at a time, and its comparator deck) | 6 (band edges) | 10 to 15 min |
+| floor (its five core decks at once) | 1 | 6 min |
+| dac (two core decks at a time) | 3 | 3 to 4 min |
+| detector | 6 | 7 to 10 min |
+| startup (20 ns of drive) | 3 | 4.5 to 5 min |
+| comparator | 30 samples and 3 corners | 46 s to 2.2 min |
+| flow | 1 | 5 min |
 | logic | 1 | under 1 s |
-| planted faults (four) | at their rows' corners | 256 s together |
-| drawn core's phase deck | 6 | 2 min, beside the whole runs |
+| planted faults (four) | at their rows' corners | 472 s together |
+| drawn core's phase deck | 6 | 3.5 to 4 min, beside the whole runs |
 
-The run is CPU-bound, and a whole run takes 12.9 CPU-minutes alone (770 s at tt and at fast,
-12.5 GHz) against 11 to 14 minutes with every core busy. The clean-clone `.ci/run` of commit d69a224
-took 43 min 54 s and 325 CPU-minutes. The whole bench has since gained its 11.5 GHz runs at slow and
-fast, the comparator its 30 samples at slow and fast, and the floor bench a run at tt, 11.5 GHz,
-which brought the run named under Results to 50 min 33 s, over its 45 minute budget
-(`signoff/pending`, ci_time).
-The model bench first took 26 CPU-minutes a corner and now takes about 9 (527 CPU-seconds at tt in a run alone on the working tree of d69a224; `doc/failures.md`,
+These cores take 2.4 times the CPU time of those below for a whole run (1837 s at tt, 11.5 GHz
+with gear at 1 ps, against 770 s). On them the clean-clone `.ci/run` of commit bd4f9ca, with gear
+at 1 ps, took 134 min 5 s and 902 CPU-minutes and failed on time-outs (`doc/failures.md`, 'Sign-off
+run past CI's 120 minutes on slower cores'). The run named under Results is still over its 45
+minutes and over the 220 CPU-minutes aimed at (`signoff/pending`, ci_time).
+
+On the earlier cores a whole run took 12.9 CPU-minutes alone (770 s at tt and at fast, 12.5 GHz)
+against 11 to 14 minutes with every core busy. The clean-clone `.ci/run` of commit d69a224 took
+43 min 54 s and 325 CPU-minutes, and that of commit 574ab08, with the whole bench's 11.5 GHz runs
+at slow and fast, the comparator's 30 samples at slow and fast and the floor bench, 50 min 33 s and
+358 CPU-minutes.
+The model bench first took 26 CPU-minutes a corner and then about 9 (527 CPU-seconds at tt in a run alone on the working tree of d69a224; `doc/failures.md`,
 'Model bench over its CPU share'). Letting all ten whole runs start at once (two slots over the
 cores, with four core decks a command bench) made the run slower: the `.ci/run` of commit 26fee30
 took 52 min 19 s and 388 CPU-minutes, and its detector runs passed their 10 minute limit
 (`doc/failures.md`, 'Sign-off run over its 45 minutes'). The configuration keeps signoff's own
-eight slots and two core decks a command bench.
+eight slots and two core decks a command bench, but for the floor bench, which comes last.
 
 On the schematic core the `.ci/run` of commit 17a697c took 23 minutes for the same configuration,
 with whole runs of 6.5 to 11 minutes. `.ci/run` prints the time of every bench run after the
