@@ -229,10 +229,10 @@ offset search lets its step grow to 100 ps (`bench/comparator.sp`): in the run n
 71 of its 90 mismatch samples and its three corners kept the offsets of the run of commit bd4f9ca,
 18 moved by one step of the search (3.1 uV) and one by two, and the 3 sigma figures at fast went
 from -0.129 and +0.122 mV to -0.131 and +0.125 mV. Runs: `signoff sim` on the
-working tree after commit bd4f9ca, but for the tt whole runs and the detector's gear run, which are
-the sign-off's decks of commit bd4f9ca run by hand in ngspice (the detector's had passed its
-10 minutes in `signoff sim`); the other gear figures of the whole, dac and phase decks are those of
-the sign-off of commit bd4f9ca.
+working tree after commit bd4f9ca, but for the tt whole runs, which are the sign-off's deck of
+commit bd4f9ca run by hand in ngspice as it was and with the new integration and windows, and the
+detector's gear run, its deck run by hand (it had passed its 10 minutes in `signoff sim`); the
+other gear figures of the whole, dac and phase decks are those of the sign-off of commit bd4f9ca.
 
 The `.ci/run` named under Results took 80 min 14 s on 8 cores and 602 CPU-minutes, of which 18 s
 went to the tests and the rest mostly to the two `signoff run` commands, which run side by side. In
