@@ -25,7 +25,8 @@ vc0 c0 0 0
 * INTEGRATION
 * The trapezoidal rule, trtol 1 and internal steps of at most 2 ps, as in the core runs
 * (tools/core_runs.py, INTEGRATION). linearize puts the points on tran's 1 ps grid; between
-* steps of 2 ps it reads a phasor at fin about 0.2 % low, alike in every probe.
+* steps of 2 ps linear interpolation reads a phasor at fin low by about (2 pi fin h)^2 / 12, an
+* estimate of 0.2 % at 12.5 GHz, not a measurement; the same grid serves every probe.
 .option method=trap trtol=1
 
 xcore vdd 0 rf_p rf_n tank trap bc out clk comp valid c5 c4 c3 c2 c1 c0 wacod_core

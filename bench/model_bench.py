@@ -185,7 +185,7 @@ rclk clksrc clk 50
 vrst rst_n 0 0
 xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
 * integrated as the whole bench does
-.option method=trap
+.option method={core_runs.METHOD}
 .control
 set num_threads=1
 save v(out)

@@ -28,8 +28,8 @@ xtop vdd 0 rf_p rf_n tank trap bc out clk rst_n done c5 c4 c3 c2 c1 c0 wacod_top
 
 .control
 set num_threads=1
-* Only the measured nodes are kept: every vector of the extracted core at 140k points takes
-* 1.6 GB a run, and ten of these run at once in the sign-off.
+* Only the measured nodes are kept: every vector of the extracted core at 140k points (gear held
+* to 1 ps) took 1.6 GB a run, and ten of these run at once in the sign-off.
 save v(vdd) v(out) v(tank) v(bc) v(done) v(rst_n) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdd)
 tran 1p $&stop 0 2p
 
