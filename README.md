@@ -207,9 +207,12 @@ that we allowed, and we kept the setting for its time.
 The RF decks (whole, detector, the drawn core's phase deck and every core run of the command
 benches but the floor's) override the method with the trapezoidal rule, trtol 1 and internal steps
 of at most 2 ps; gear held to tran's 1 ps damped 2 fin. On the extracted core, against the decks of
-commit bd4f9ca, this moved each figure that a row judges by at most 0.11 dB, 0.003 deg of drive
-phase and 1 % of the detector's step, with the same final and search codes; the sign bench's
-quadrature residual at the output, which no row judges, moved 2.6 %:
+commit bd4f9ca, in the runs below this moved each figure that a row judges by at most 0.11 dB,
+0.003 deg of drive phase and 1 % of the detector's step, with the same final and search codes; the
+sign bench's quadrature residual at the output, which no row judges, moved 2.6 %. Over all twelve
+whole runs of the sign-offs of commits bd4f9ca and e8e3cfd the codes were the same and the largest
+moves were 0.16 dB of rejection and of improvement (tt, 11.5 GHz, mismatch sample 1), 0.15 dB of
+mid-scale rejection (tt, 12.5 GHz) and 0.10 dB of gain (fast, 12.5 GHz):
 
 | Run (extracted core) | Figures, gear at 1 ps | Trapezoidal rule at 2 ps | CPU time |
 |---|---|---|---|

@@ -308,6 +308,6 @@ transistor runs at tt unless said otherwise.
 
 ## Sign-off run past CI's 120 minutes on slower cores
 - Failed: the clean-clone `.ci/run` of commit 53c3d0f took 118 min 3 s and 765 CPU-minutes, and that of commit bd4f9ca, with the same circuits and benches, 134 min 5 s and 902 CPU-minutes on 8 cores, where the run of commit 9d0fc8a had taken 52 min 59 s and about 367. In both, detector runs passed their 10 minutes and the sign command its 20, so detector_phase, detector_gain and sign gave no value.
-- Cause: these cores run a whole run in 30.6 CPU-minutes (1837 s at tt, 11.5 GHz, beside five to nine other runs on 8 cores) against 12.9 on those of the README's run times, 2.4 times as long. Each RF deck's step was held to tran's 1 ps, at which every transistor's evaluation (70 % of the time in the PSP model and its maths) is repeated about three times a step. The floor bench came last among the spec rows with two of its five runs at a time, alone on the machine for 14 minutes, and the comparator's threshold search ran every trial at 20 ps.
+- Cause: these cores run a whole run in 30.6 CPU-minutes (1837 s at tt, 11.5 GHz, beside five to nine other runs on 8 cores) against 12.9 on those of the README's run times, 2.4 times as long. Each RF deck's step was held to tran's 1 ps, at which every transistor's evaluation is repeated about three times a step (a 40 s profile of one whole run found about 70 % of its time in the PSP model's code and the maths library). The floor bench came last among the spec rows with two of its five runs at a time, alone on the machine for 14 minutes, and the comparator's threshold search ran every trial at 20 ps.
 - Attempt: gear with trtol 7 and steps up to 2 or 4 ps. At 4 ps a whole run at tt took 43 % of the time but read the gain 4.1 dB and the mid-scale rejection 8.6 dB low; at 2 ps it ended on a timestep too small at 27.6 ns, at an HBT of the detector. The trapezoidal rule with trtol 7 ended there too at 2 ps, and at 3 ps ran in 38 % of the time with figures within 0.33 dB. Gear at 2 ps with trtol 1 saved 10 % and moved the mid-scale rejection by 0.93 dB. None kept.
 - Fix: the RF decks use the trapezoidal rule, trtol 1 and steps of at most 2 ps, with the whole bench's windows cut by time and resampled by the post script; the figures and CPU times against gear at 1 ps are in the README (Run times). The comparator's search trials step up to 100 ps (about 40 % less time; 19 of the 90 mismatch samples moved by one or two steps of the search, 3.1 uV each), the floor bench runs its five decks at once, and the benches' time-outs allow for cores 2.4 times slower. The clean-clone `.ci/run` of commit e8e3cfd then took 80 min 14 s and 602 CPU-minutes on the same slower cores, with SIGNOFF OPEN (the comparator offset row at fast, listed) and SIGNOFF PASS; it is still over the 45 minutes and 220 CPU-minutes aimed at.
