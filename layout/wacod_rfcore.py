@@ -595,8 +595,10 @@ def draw_detector(drawing):
     x = tap(drawing, channel, x)
 
     # RING
-    # g_n's switches first, as its capacitor comes first
+    # g_n's switches first, as its capacitor comes first. A tap each side of the four keeps every
+    # part of their fingers within the 20 um of LU.b: the gate bias's tap is some 68 um away.
     x = max(x, ring_x - 4.0)
+    tap(drawing, channel, x - 2.8)
     for gate, drain, source in (("g_n", "rin_p", "det_n"), ("g_n", "rin_n", "det_p"),
                                 ("g_p", "rin_p", "det_p"), ("g_p", "rin_n", "det_n")):
         x = ring_switch(drawing, channel, x, gate, drain, source)

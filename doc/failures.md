@@ -153,6 +153,7 @@ transistor runs at tt unless said otherwise.
 - Extra rsil contact bars at 0.34 um pitch failed CntB.b. The pitch is 0.44 um.
 - The damping rppd 0.27 um from the npn's pSD failed pSD.b and EXTB.c. It moved 1 um out.
 - DAC rows without a substrate tap failed LU.b, and the PMOS column with one ntap failed LU.a. Each row has 3 ptaps, and an ntap sits every other row.
+- The detector's first ring switch had its nearest substrate tie 19.7 um from the right edge of its active and 21 um from the left, past the 20 um of LU.b. The kit's deck flags only an N+ shape that no widened tie touches at all, so it passed; LU.b holds for every part of the shape. A tap now sits 2 um left of the first switch.
 - A 0.46 x 0.3 um Metal2 pad failed M2.d, and 5 to 30 nm steps between pads and wires failed M2.b to M4.b. Upper pads are at least 0.4 x 0.4 um with widths matched to their wires.
 
 ## Schematic blocks beside the drawn core
