@@ -156,16 +156,16 @@ kit's PCells. The DAC's isolation resistors sit beside the pair as mirror images
 carry short, equal wiring, and the limiter's bases share one track span. `signoff run
 signoff/wacod_rfcore.toml` checks the drawing with the kit's DRC deck, LVS and a capacitance
 extraction, and runs the detector's phase deck (`bench/detector_phase.sp`) on the extracted
-netlist. Run alone from a clean clone of commit 08ed8b8, it ended SIGNOFF PASS: zero DRC errors, an
-LVS match, the planted DRC fault caught, and detector_phase on the extracted core of 1.28 to 4.24
-deg over the three corners and both band edges (worst at fast, 10.5 GHz). The kit's deck reads
-LU.b shape by shape: it flags an N+ shape only where no widened substrate tie touches it at all.
-A reading of the rule part by part (a KLayout probe outside the tree, on the drawing of 08ed8b8)
-finds every part of every N+ shape within its 20 um of a tie. In the `.ci/run` named under
-Results, on the drawing before the tap left of the ring switches, the 50 ns detector bench of
-`signoff/wacod.toml` read 1.16 to 4.48 deg. The first drawing gave only 0.090 and 0.082 mV a step at tt; 6u
-ring switches and lower-ohm delay sections brought it above 0.1 mV (`doc/failures.md`), and it is
-0.102 to 0.110 mV in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
+netlist. In the clean-clone `.ci/run` of commit be9b9d9 it ended SIGNOFF PASS: zero DRC errors,
+an LVS match, the planted DRC fault caught, and detector_phase on the extracted core of 1.28 to
+4.24 deg over the three corners and both band edges (worst at fast, 10.5 GHz). The kit's deck
+reads LU.b shape by shape: it flags an N+ shape only where no widened substrate tie touches it at
+all. A reading of the rule part by part (a KLayout probe outside the tree, on the drawing that
+be9b9d9 builds) finds every part of every N+ shape within its 20 um of a tie. In the same run the
+50 ns detector bench of `signoff/wacod.toml` read 1.13 to 4.50 deg on the extracted core. The
+first drawing gave only 0.090 and 0.082 mV a step at tt; 6u ring switches and lower-ohm delay
+sections brought it above 0.1 mV (`doc/failures.md`), and it is 0.102 to 0.110 mV on the extracted
+core in that run. `make sense-ohms` (run on commit 53f66c8) extracts the core once
 with resistance and finds 0.604 ohm in series with the 16.2 ohm sense resistor (3.7 %); it was not
 rerun on the present drawing, whose pair and sense resistor are unchanged.
 
